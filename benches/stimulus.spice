@@ -1,0 +1,72 @@
+* bench side of the channel: supplies, reference bus, bias, clocks, vcom driver and liquid crystal
+* needs .params t0 (first hsync), frame (frame period) and tr (logic edge)
+
+vdda vdda 0 {vdd}
+vddp vddp 0 {vdd}
+vddl vddl 0 {vddl}
+
+* reference bus: one channel's share of a 320-column bus
+vr0 r0 0 0.9
+vr1 r1 0 1.3
+vr2 r2 0 1.9
+vr3 r3 0 2.5
+vr4 r4 0 2.9
+rb0 r0 vref0 10k
+rb1 r1 vref1 10k
+rb2 r2 vref2 10k
+rb3 r3 vref3 10k
+rb4 r4 vref4 10k
+cb0 vref0 0 2p
+cb1 vref1 0 2p
+cb2 vref2 0 2p
+cb3 vref3 0 2p
+cb4 vref4 0 2p
+
+* bias reference, 1 uA into the channel
+ibias vdda ibias 1u
+cbias ibias 0 1p
+
+* 5 v enable from power control, after the supplies
+venable enable_s 0 pwl(0 0 0.5u 0 {0.5u+20n} {vdd})
+renable enable_s enable 1k
+cenable enable 0 50f
+
+* logic inputs through 1 kohm
+vpclk pclk_s 0 pulse(0 {vddl} 0 {tr} {tr} {31.25n-tr} 62.5n)
+vrstn rst_n_s 0 pwl(0 0 1u 0 {1u+tr} {vddl})
+vhsync hsync_s 0 pulse(0 {vddl} {t0} {tr} {tr} 1u {frame})
+vvsync vsync_s 0 pulse(0 {vddl} {t0+22.4u} {tr} {tr} 1u {frame})
+rpclk pclk_s pclk 1k
+rrstn rst_n_s rst_n 1k
+rhsync hsync_s hsync 1k
+rvsync vsync_s vsync 1k
+rcode0 code0_s code0 1k
+rcode1 code1_s code1 1k
+rcode2 code2_s code2 1k
+rcode3 code3_s code3 1k
+cpclk pclk 0 20f
+crstn rst_n 0 20f
+chsync hsync 0 20f
+cvsync vsync 0 20f
+ccode0 code0 0 20f
+ccode1 code1 0 20f
+ccode2 code2 0 20f
+ccode3 code3 0 20f
+
+* one-line frames: no blanking hsync to skip
+vvbp vbp 0 0
+rvbp vbp vbp0 1k
+rvbp1 vbp vbp1 1k
+rvbp2 vbp vbp2 1k
+rvbp3 vbp vbp3 1k
+
+* vcom driver following pol (pol high: 2.9 V), 20 ns edges into the common electrode
+bvcom vcom_drive 0 v = 1.9 + tanh((v(pol) - {vddl/2}) * 20)
+rvcom vcom_drive vcom 100
+cvcom vcom 0 200p
+
+* liquid crystal of the live pixel
+clc electrode vcom 10f
+
+xchan vref0 vref1 vref2 vref3 vref4 ibias enable pclk hsync vsync rst_n code0 code1 code2 code3
++ vbp0 vbp1 vbp2 vbp3 electrode pol vdda vddp vddl 0 channel

@@ -1,0 +1,42 @@
+* pixel: write TG, frame buffer C1, follower in its own p-well, sink, sense and transfer TGs, electrode C2
+
+.subckt pixel write sense electrode wr wr_b rd rd_b xf xf_b nsink vddp vss
+
+* write TG, minimum size to keep its charge on C1 small
+xwn write wr c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwp write wr_b c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* frame buffer, 10 x 10 um under the shield
+xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* follower, W/L 20 so it stays near weak inversion at 0.5 uA
+xfol vddp c1 fs fs sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* isolated p-well on fs, deep n-well on vddp
+* the kit's well diodes are given as their capacitance at mid bias (72 um2 of p-well, 120 um2 of deep
+* n-well). with the anode off ground their tiny series resistance leaves roundoff currents of up to
+* hundreds of uA in ngspice. their leakage is under 0.1 pA at 70 C, into nodes that are driven.
+cj_pwell fs vddp 24f
+cj_dnwell vddp vss 26f
+
+* sink, long channel for an overdrive of about 0.3 V at 0.5 uA
+xsink fs nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* sense TG
+xrn fs rd sense vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp fs rd_b sense vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* transfer TG, minimum size for the same reason as the write TG
+xtn fs xf electrode vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtp fs xf_b electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* electrode store
+xc2 electrode vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* wire loads
+* the electrode is the top-metal mirror, 16 x 16 um over the vss light shield
+cw_c1 c1 vss 1.5f
+cw_fs fs vss 2f
+cw_electrode electrode vss 10f
+
+.ends pixel

@@ -1,0 +1,69 @@
+import os
+
+import numpy as np
+
+from meas.data import read_table, report, run_dir
+from meas.levels import CODES, electrode_target, level
+
+# the code latched in each frame of the codes bench; frame k writes level k
+CODE_ORDER = (15, 1, 13, 3, 11, 5, 9, 7, 7, 9, 5, 11, 3, 13, 1, 15)
+FRAME_COLUMNS = ("frame", "electrode", "vcom", "vdac_sample", "vdac_writeoff", "follower_a")
+
+
+def written_level(frame):
+    return level(frame)
+
+
+def frame_errors(table, codes=CODE_ORDER):
+    frames = table["frame"].astype(int)
+    if len(frames) != len(codes) or not np.array_equal(frames, np.arange(len(codes))):
+        raise ValueError("the frame table does not hold every frame in order")
+    targets = np.array([electrode_target(code, vcom) for code, vcom in zip(codes, table["vcom"])])
+    return (table["electrode"] - targets) * 1e3
+
+
+def codes_figures(table, supply, vdd, vddl, codes=CODE_ORDER):
+    error = frame_errors(table, codes)
+    worst = int(np.argmax(np.abs(error)))
+    electrode_by_level = table["electrode"]
+    # against the high vcom the written level is mirrored, so rebuild the level order from the target
+    levels_written = np.array([electrode_target(code, vcom) for code, vcom in zip(codes, table["vcom"])])
+    order = np.argsort(levels_written)
+    steps = np.diff(electrode_by_level[order]) * 1e3
+    written = np.array([written_level(frame) for frame in range(len(codes))])
+    power = -(supply["vdda_a"][0] * vdd + supply["vddl_a"][0] * vddl) * 1e6
+    if power <= 0:
+        raise ValueError(f"channel power {power:.3g} uW is not positive: the supply currents are wrong")
+    return {
+        "error_max_mv": abs(error[worst]),
+        "error_worst_signed_mv": error[worst],
+        "error_worst_frame": worst,
+        "min_step_mv": steps.min(),
+        "channel_uw": power,
+        "follower_ua": np.max(np.abs(table["follower_a"])) * 1e6,
+        "vdac_sample_error_mv": np.max(np.abs(table["vdac_sample"] - written)) * 1e3,
+        "vdac_writeoff_error_mv": np.max(np.abs(table["vdac_writeoff"] - written)) * 1e3,
+    }
+
+
+def supply_voltages():
+    try:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])
+    except KeyError as missing:
+        raise RuntimeError(f"{missing} is not set") from None
+
+
+def main():
+    folder = run_dir()
+    table = read_table(folder / "codes.txt", FRAME_COLUMNS)
+    supply = read_table(folder / "codes_supply.txt", ("vdda_a", "vddl_a"))
+    vdd, vddl = supply_voltages()
+    figures = codes_figures(table, supply, vdd, vddl)
+    for frame, error in enumerate(frame_errors(table)):
+        report(f"error_frame{frame:02d}_mv", error)
+    for name, value in figures.items():
+        report(name, value)
+
+
+if __name__ == "__main__":
+    main()

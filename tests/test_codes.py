@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from meas.codes import CODE_ORDER, codes_figures, frame_errors
+from meas.levels import level
+
+
+def frames(offsets_mv=None, vcoms=None):
+    count = len(CODE_ORDER)
+    offsets = np.zeros(count) if offsets_mv is None else np.asarray(offsets_mv) * 1e-3
+    # even frames were latched with pol low, so they are shown against the high vcom
+    vcom = np.array([2.9 if k % 2 == 0 else 0.9 for k in range(count)]) if vcoms is None else np.asarray(vcoms)
+    electrode = np.array([level(k) for k in range(count)]) + offsets
+    return {"frame": np.arange(count, dtype=float), "electrode": electrode, "vcom": vcom,
+            "vdac_sample": electrode.copy(), "vdac_writeoff": electrode.copy(),
+            "follower_a": np.full(count, -0.45e-6)}
+
+
+SUPPLY = {"vdda_a": np.array([-16e-6]), "vddl_a": np.array([-1e-6])}
+
+
+def test_ideal_channel():
+    figures = codes_figures(frames(), SUPPLY, 5.0, 1.8)
+    assert figures["error_max_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["min_step_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["channel_uw"] == pytest.approx(81.8)
+    assert figures["follower_ua"] == pytest.approx(0.45)
+
+
+def test_worst_error_in_both_orders():
+    offsets = np.zeros(16)
+    offsets[3], offsets[11] = 7, -12
+    first = codes_figures(frames(offsets), SUPPLY, 5.0, 1.8)
+    assert first["error_max_mv"] == pytest.approx(12)
+    assert first["error_worst_signed_mv"] == pytest.approx(-12)
+    offsets[3], offsets[11] = -12, 7
+    second = codes_figures(frames(offsets), SUPPLY, 5.0, 1.8)
+    assert second["error_worst_frame"] == 3
+
+
+def test_negative_image_is_caught():
+    # vcom one frame out of step: every frame is judged against the wrong rail
+    wrong = frames(vcoms=[0.9 if k % 2 == 0 else 2.9 for k in range(16)])
+    assert codes_figures(wrong, SUPPLY, 5.0, 1.8)["error_max_mv"] > 1000
+
+
+def test_swapped_levels_show_as_negative_step():
+    table = frames()
+    table["electrode"][[6, 7]] = table["electrode"][[7, 6]]
+    assert codes_figures(table, SUPPLY, 5.0, 1.8)["min_step_mv"] < 0
+
+
+def test_missing_frame():
+    table = {name: values[:15] for name, values in frames().items()}
+    with pytest.raises(ValueError):
+        frame_errors(table)
+
+
+def test_supply_sign():
+    with pytest.raises(ValueError):
+        codes_figures(frames(), {"vdda_a": np.array([16e-6]), "vddl_a": np.array([0.0])}, 5.0, 1.8)
