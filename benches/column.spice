@@ -4,6 +4,8 @@
 * vddp is a metal3 strap 3 um wide (7.5 ohm a segment), vss the metal4 light shield (1.6 ohm a segment)
 * row lines are metal1 0.3 um wide over 320 pixels (2.1 kohm, 1 pF), pi model with the live pixel at the far end
 
+.include benches/pixel_load.spice
+
 .subckt column write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g vddp vss
 
 * segment 1
@@ -87,7 +89,9 @@ cw_vddp_8 vddp_8 vss_8 96f
 xload_8 write_8 sense_8 xf xf_b nsink_g vddp_8 vss_8 pixel_load n=29
 
 * live pixel
-xpixel write_8 sense_8 electrode wr_far wr_b_far rd_far rd_b_far xf xf_b nsink_far vddp_8 vss_8 pixel
+* probe of the follower's drain current
+vfollow vddp_8 vddp_live 0
+xpixel write_8 sense_8 electrode wr_far wr_b_far rd_far rd_b_far xf xf_b nsink_far vddp_live vss_8 pixel
 
 * live row lines, 160 pixels of gate load at the driver end and 159 at the far end
 xrow_wr_near vss wr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=67.20 l=0.5 ad=19.4880 as=19.4880 pd=227.20 ps=227.20

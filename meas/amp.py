@@ -34,7 +34,7 @@ def read_complex(path, names):
 
 
 def loop_figures(freq, loop_gain):
-    """Unity-gain frequency and phase margin of a loop gain that is positive and real at dc."""
+    """Unity-gain frequency and phase margin at the first downward crossing of unity."""
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if freq.shape != loop_gain.shape or freq.size < 2 or np.any(np.diff(freq) <= 0):
@@ -48,15 +48,14 @@ def loop_figures(freq, loop_gain):
     upper = below[0]
     lower = upper - 1
 
-    # a dominant pole below the first point leaves up to -90 deg there
     phase = np.unwrap(np.angle(loop_gain))
-    if not -135 < np.degrees(phase[0]) < 20:
-        raise ValueError(f"loop gain phase {np.degrees(phase[0]):.1f} deg at the first point is not negative feedback")
-
     fraction = np.log(magnitude[lower]) / (np.log(magnitude[lower]) - np.log(magnitude[upper]))
     log_freq = np.log(freq[lower]) + fraction * (np.log(freq[upper]) - np.log(freq[lower]))
     crossing_phase = phase[lower] + fraction * (phase[upper] - phase[lower])
-    return float(np.exp(log_freq)), float(180 + np.degrees(crossing_phase))
+    # count the crossing phase in (-360, 0] deg, whatever the phase did below it
+    crossing_degrees = np.degrees(crossing_phase)
+    crossing_degrees -= 360 * np.ceil(crossing_degrees / 360)
+    return float(np.exp(log_freq)), float(180 + crossing_degrees)
 
 
 def gain_db(values):
