@@ -45,25 +45,27 @@ vinject inject 0 0 ac 1
 
 .control
 set num_threads=1
-save v(sense_line) v(sense) v(out) v(xcol.xpixel.c1) v(xcol.xpixel.fs) xcol.vfollow#branch
+save v(sense_line) v(inp) v(xcol.xpixel.c1) v(xcol.xpixel.fs) v.xcol.vfollow#branch
 
 * follower gm from two sink currents, vgs at the nominal one
-echo "vdac vgs_low vgs_high drain_low drain_high" > loop_follower.txt
+echo "vdac vgs vgs_raised drain drain_raised" > loop_follower.txt
 foreach level 0.95 1.9 2.85
   alterparam vin = $level
-  alterparam sink_current = 0.5u
-  reset
-  op
-  let vgs_nominal = v(xcol.xpixel.c1) - v(xcol.xpixel.fs)
-  let drain_nominal = xcol.vfollow#branch
-  ac dec 40 1 100meg
-  wrdata loop_gain_$level v(sense_line)
   alterparam sink_current = 0.55u
   reset
   op
-  let vgs_raised = v(xcol.xpixel.c1) - v(xcol.xpixel.fs)
-  let drain_raised = xcol.vfollow#branch
-  echo "$&v(inp) $&vgs_nominal $&vgs_raised $&drain_nominal $&drain_raised" >> loop_follower.txt
+  let vgs = v(xcol.xpixel.c1) - v(xcol.xpixel.fs)
+  set vgs_raised = "$&vgs"
+  let drain = v.xcol.vfollow#branch
+  set drain_raised = "$&drain"
+  alterparam sink_current = 0.5u
+  reset
+  op
+  let vgs = v(xcol.xpixel.c1) - v(xcol.xpixel.fs)
+  let drain = v.xcol.vfollow#branch
+  echo "$&v(inp) $&vgs $vgs_raised $&drain $drain_raised" >> loop_follower.txt
+  ac dec 40 1 100meg
+  wrdata loop_gain_$level v(sense_line)
 end
 .endc
 .end

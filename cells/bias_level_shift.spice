@@ -1,4 +1,4 @@
-* shifter: in low pulls q down through xmb (gate on vddl), in high pulls qb down; no inverter on vddl
+* shifter cell, no inverter on vddl: xmb pulls q down through the low input, xma pulls qb down for a high one
 .subckt bls_shift in q qb vddl vdda vss
 xma qb in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wins over xpb at 1.62 V in, ss, 0 C
 xmb q vddl in vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source on the input, off while in is high

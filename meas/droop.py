@@ -29,14 +29,14 @@ def load(path):
     return waves
 
 
-def last_falling_crossing(time, value, level):
+def crossings(time, value, level, rising):
     above = value > level
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-    if falls.size == 0:
-        raise ValueError(f"no falling crossing of {level} V")
-    i = falls[-1]
-    fraction = (value[i] - level) / (value[i] - value[i + 1])
-    return time[i] + fraction * (time[i + 1] - time[i])
+    if rising:
+        found = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        found = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (value[found] - level) / (value[found] - value[found + 1])
+    return time[found] + fraction * (time[found + 1] - time[found])
 
 
 def worst_change(time, value, start, span):
@@ -50,28 +50,50 @@ def worst_change(time, value, start, span):
 
 
 def figures(waves):
+    """Droop, C1 hold (sink on at both ends) and C1 swing (sink off), in mV."""
     time = waves["time"]
     levels = {name: 0.5 * np.max(waves[name]) for name in ("xf", "wr", "nsink")}
     if min(levels.values()) <= 0:
         raise ValueError("xf, wr or nsink never asserted")
-    transfer_end = last_falling_crossing(time, waves["xf"], levels["xf"]) + SETTLE
-    write_end = SETTLE + max(last_falling_crossing(time, waves[name], levels[name])
-                             for name in ("wr", "nsink"))
-    if write_end < transfer_end:
-        raise ValueError("C1 was not rewritten after the transfer")
-    droop = max(worst_change(time, waves[name], transfer_end, DROOP_SPAN)
+
+    transfer_off = crossings(time, waves["xf"], levels["xf"], rising=False)
+    if transfer_off.size != 1:
+        raise ValueError(f"{transfer_off.size} transfers, expected 1")
+    droop_start = transfer_off[0] + SETTLE
+
+    # the sink gate falls slowly once its diode runs out of current, so its edges are taken near the top
+    sink_level = 0.95 * np.max(waves["nsink"])
+    sink_on = crossings(time, waves["nsink"], sink_level, rising=True)
+    sink_off = crossings(time, waves["nsink"], sink_level, rising=False)
+    write_off = crossings(time, waves["wr"], levels["wr"], rising=False)
+    if sink_on.size != 3 or sink_off.size != 2 or write_off.size != 2:
+        raise ValueError("expected sink pulses for transfer, rewrite and next transfer")
+    if not write_off[1] < sink_off[1] < sink_on[2]:
+        raise ValueError("rewrite, read off and next transfer out of order")
+    if sink_on[2] - sink_off[1] < HOLD_SPAN - 1e-6:
+        raise ValueError("C1 held for less than the hold span")
+    hold_before = sink_off[1] - 0.2e-6
+    hold_after = sink_on[2] + 1e-6
+    if hold_after > time[-1]:
+        raise ValueError("data ends before the sink settles again")
+    swing_start = sink_off[1] + SETTLE
+
+    droop = max(worst_change(time, waves[name], droop_start, DROOP_SPAN)
                 for name in ("electrode_a", "electrode_b"))
-    hold = max(worst_change(time, waves[name], write_end, HOLD_SPAN)
+    hold = max(abs(np.interp(hold_after, time, waves[name]) - np.interp(hold_before, time, waves[name]))
                for name in ("c1_a", "c1_b"))
-    return 1e3 * droop, 1e3 * hold
+    swing = max(worst_change(time, waves[name], swing_start, sink_on[2] - swing_start)
+                for name in ("c1_a", "c1_b"))
+    return 1e3 * droop, 1e3 * float(hold), 1e3 * swing
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else Path(sys.argv[1])
-    droop, hold = figures(load(folder / "droop_gmin15.txt"))
-    droop16, hold16 = figures(load(folder / "droop_gmin16.txt"))
+    droop, hold, swing = figures(load(folder / "droop_gmin15.txt"))
+    droop16, hold16, _ = figures(load(folder / "droop_gmin16.txt"))
     print(f"droop_mv = {droop:.4f}")
     print(f"c1_hold_mv = {hold:.4f}")
+    print(f"c1_swing_mv = {swing:.4f}")
     print(f"droop_mv_gmin16 = {droop16:.4f}")
     print(f"c1_hold_mv_gmin16 = {hold16:.4f}")
 
