@@ -25,11 +25,12 @@ def bench(electrode_a_loss=0.0, electrode_b_loss=0.0, c1_a_loss=0.0, c1_b_loss=0
     waves["electrode_a"] = 2.83 - electrode_a_loss * after_transfer + np.where(time < 20e-6, transfer_step, 0.0)
     waves["electrode_b"] = 0.93 + electrode_b_loss * after_transfer
 
-    # c1 swings by 20 mV while the sink is off and keeps only the loss once it is on again
+    # c1 swings by up to 20 mV while the sink is off and keeps only the loss once it is on again
     sink_off = (time >= 37.5e-6) & (time < 5.4375e-3)
+    swing = np.where(sink_off, np.clip((time - 37.5e-6) / 100e-6, 0.0, 1.0), 0.0)
     held = time >= 37.5e-6
-    waves["c1_a"] = 1.47 + np.where(sink_off, 0.02, 0.0) - np.where(held, c1_a_loss, 0.0)
-    waves["c1_b"] = 3.40 + np.where(sink_off, 0.015, 0.0) + np.where(held, c1_b_loss, 0.0)
+    waves["c1_a"] = 1.47 + 0.02 * swing - np.where(held, c1_a_loss, 0.0)
+    waves["c1_b"] = 3.40 + 0.015 * swing + np.where(held, c1_b_loss, 0.0)
     return waves
 
 
@@ -46,7 +47,7 @@ def test_known_droop_and_hold(tmp_path):
     droop_mv, hold_mv, swing_mv = droop.figures(droop.load(tmp_path / "a.txt"))
     assert droop_mv == pytest.approx(10.0, abs=0.1)
     assert hold_mv == pytest.approx(0.7, abs=0.01)
-    assert swing_mv == pytest.approx(20.0, abs=0.1)
+    assert swing_mv == pytest.approx(19.9, abs=0.1)
 
 
 def test_worst_taken_in_both_orders(tmp_path):
