@@ -1,6 +1,6 @@
 iseline-column, sixteen one-line frames
 .include benches/channel.spice
-.param t0=2u frame=44.8u tr=2n
+.param t0=20u frame=44.8u tr=2n
 .include benches/stimulus.spice
 
 * frame k writes level k: the codes of even frames are latched while pol is low and inverted
@@ -47,11 +47,11 @@ vcode3 code3_s 0 pwl(0 {vddl}
 .control
 set num_threads=1
 save electrode vcom xchan.vdac xchan.write xchan.sense vdda#branch vddl#branch xchan.xcol.vfollow#branch
-tran 10n 718u
+tran 10n 737u
 echo "frame electrode vcom vdac_sample vdac_writeoff follower_a" > codes.txt
 let k = 0
 while k < 16
-  let start = 2u + k * 44.8u
+  let start = 20u + k * 44.8u
   let t_sample = start + 5.4u
   let t_writeoff = start + 17.4u
   let t_held = start + 43.5u
@@ -63,8 +63,8 @@ while k < 16
   echo "$&k $&e $&c $&ds $&dw $&fa" >> codes.txt
   let k = k + 1
 end
-meas tran ia avg i(vdda) from=2u to=718u
-meas tran il avg i(vddl) from=2u to=718u
+meas tran ia avg i(vdda) from=20u to=737u
+meas tran il avg i(vddl) from=20u to=737u
 echo "vdda_a vddl_a" > codes_supply.txt
 echo "$&ia $&il" >> codes_supply.txt
 wrdata codes_wave.txt v(electrode) v(xchan.write) v(xchan.sense) v(xchan.vdac)

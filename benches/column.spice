@@ -15,6 +15,8 @@
 * this column's share of each global line
 .param column_global_c = 768f
 
+.include benches/pixel_load.spice
+
 .subckt column write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g vddp vss
 
 * segment 1
@@ -98,7 +100,9 @@ cw_vddp_8 vddp_8 vss_8 {column_vddp_c}
 xload_8 write_8 sense_8 xf xf_b nsink_g vddp_8 vss_8 pixel_load n=29
 
 * live pixel
-xpixel write_8 sense_8 electrode wr_far wr_b_far rd_far rd_b_far xf xf_b nsink_far vddp_8 vss_8 pixel
+* probe of the follower's drain current
+vfollow vddp_8 vddp_live 0
+xpixel write_8 sense_8 electrode wr_far wr_b_far rd_far rd_b_far xf xf_b nsink_far vddp_live vss_8 pixel
 
 * live row lines, 160 pixels of gate load at the driver end and 159 at the far end
 * the other pixels' switches in the row connect to their own C1 and follower sources, given here as two nodes

@@ -1,7 +1,6 @@
 column line capacitance against one pixel load and one pixel
 
 .include ../cells/pixel.spice
-.include pixel_load.spice
 .include column.spice
 
 .param vh = {vdd}

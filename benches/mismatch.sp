@@ -1,6 +1,6 @@
 iseline-column, lowest, middle and highest levels under mismatch
 .include benches/channel.spice
-.param t0=2u frame=44.8u tr=2n
+.param t0=20u frame=44.8u tr=2n
 .include benches/stimulus.spice
 
 * frames write levels 0, 8 and 15 with codes 15, 8 and 0 (frames 0 and 2 are inverted)
@@ -12,11 +12,11 @@ vcode3 code3_s 0 pwl(0 {vddl} {t0+2*frame-5u} {vddl} {t0+2*frame-5u+tr} 0)
 .control
 set num_threads=1
 save electrode vcom
-tran 10n 137u
+tran 10n 155u
 echo "frame electrode vcom" > mismatch.txt
 let k = 0
 while k < 3
-  let t_held = 2u + k * 44.8u + 43.5u
+  let t_held = 20u + k * 44.8u + 43.5u
   meas tran e find v(electrode) at=$&t_held
   meas tran c find v(vcom) at=$&t_held
   echo "$&k $&e $&c" >> mismatch.txt

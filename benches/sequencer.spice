@@ -4,14 +4,16 @@
 .subckt sequencer_cosim pclk hsync vsync rst_n code0 code1 code2 code3 vbp0 vbp1 vbp2 vbp3
 + sel0 sel1 sel2 sel3 b0 b1 b2 rst fb_rep fb_sen pre wr rd xf sink pol vddl vss
 
+* pclk arrives as a logic-level clock; an analog 16 MHz edge pair every 62.5 ns made the
+* whole-channel transient 4.5 times slower
 * inputs, threshold at half of vddl
-ain [%vd(pclk vss) %vd(hsync vss) %vd(vsync vss) %vd(rst_n vss) %vd(code0 vss) %vd(code1 vss)
+ain [%vd(hsync vss) %vd(vsync vss) %vd(rst_n vss) %vd(code0 vss) %vd(code1 vss)
 + %vd(code2 vss) %vd(code3 vss) %vd(vbp0 vss) %vd(vbp1 vss) %vd(vbp2 vss) %vd(vbp3 vss)]
-+ [d_pclk d_hsync d_vsync d_rst_n d_code0 d_code1 d_code2 d_code3 d_vbp0 d_vbp1 d_vbp2 d_vbp3] seq_in
++ [d_hsync d_vsync d_rst_n d_code0 d_code1 d_code2 d_code3 d_vbp0 d_vbp1 d_vbp2 d_vbp3] seq_in
 .model seq_in adc_bridge in_low={vddl/2} in_high={vddl/2}
 
 * logic, vectors listed msb first
-acore [d_vbp3 d_vbp2 d_vbp1 d_vbp0 d_code3 d_code2 d_code1 d_code0 d_rst_n d_vsync d_hsync d_pclk]
+acore [d_vbp3 d_vbp2 d_vbp1 d_vbp0 d_code3 d_code2 d_code1 d_code0 d_rst_n d_vsync d_hsync pclk]
 + [d_pol d_sink d_xf d_rd d_wr d_pre d_fb_sen d_fb_rep d_rst d_b2 d_b1 d_b0 d_sel3 d_sel2 d_sel1 d_sel0]
 + seq_logic
 .include build/sequencer_model.spice

@@ -1,5 +1,5 @@
 * bench side of the channel: supplies, reference bus, bias, clocks, vcom driver and liquid crystal
-* needs .params t0 (first hsync), frame (frame period) and tr (logic edge)
+* needs .params t0 (first hsync, after the first transfer ends near 19 us), frame and tr
 
 vdda vdda 0 {vdd}
 vddp vddp 0 {vdd}
@@ -31,12 +31,16 @@ venable enable_s 0 pwl(0 0 0.5u 0 {0.5u+20n} {vdd})
 renable enable_s enable 1k
 cenable enable 0 50f
 
+* pixel clock, 16 MHz, a logic-level source into the sequencer
+aclock 0 pclk pixel_clock
+.model pixel_clock d_osc cntl_array=[-1 1] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n
+
 * logic inputs through 1 kohm
-vpclk pclk_s 0 pulse(0 {vddl} 0 {tr} {tr} {31.25n-tr} 62.5n)
 vrstn rst_n_s 0 pwl(0 0 1u 0 {1u+tr} {vddl})
 vhsync hsync_s 0 pulse(0 {vddl} {t0} {tr} {tr} 1u {frame})
-vvsync vsync_s 0 pulse(0 {vddl} {t0+22.4u} {tr} {tr} 1u {frame})
-rpclk pclk_s pclk 1k
+vvsync vsync_s vsync_first pulse(0 {vddl} {t0+22.4u} {tr} {tr} 1u {frame})
+* one vsync after reset, because no line is programmed before the first
+vvsync0 vsync_first 0 pwl(0 0 1.5u 0 {1.5u+tr} {vddl} 2.5u {vddl} {2.5u+tr} 0)
 rrstn rst_n_s rst_n 1k
 rhsync hsync_s hsync 1k
 rvsync vsync_s vsync 1k
@@ -44,7 +48,6 @@ rcode0 code0_s code0 1k
 rcode1 code1_s code1 1k
 rcode2 code2_s code2 1k
 rcode3 code3_s code3 1k
-cpclk pclk 0 20f
 crstn rst_n 0 20f
 chsync hsync 0 20f
 cvsync vsync 0 20f

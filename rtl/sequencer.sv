@@ -135,6 +135,9 @@ module sequencer #(
         line_count <= line_step;
       end
 
+      // the replica loop holds the write line whenever no line runs, so it never rails after reset
+      if (!line_busy && !fb_rep && !fb_sen) fb_rep <= 1'b1;
+
       if (line_busy && !line_cut) begin
         case (int'(line_step))
           SEL_ON: begin
