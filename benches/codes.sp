@@ -3,7 +3,8 @@ iseline-column, sixteen one-line frames
 .param t0=20u frame=44.8u tr=2n
 .include benches/stimulus.spice
 
-* frame k writes level k: the codes of even frames are latched while pol is low and inverted
+* the codes of frames latched while pol is low are inverted, so the written levels run through all
+* sixteen, one a frame, and each frame is judged against the VCOM that follows its transfer
 * codes 15 1 13 3 11 5 9 7 7 9 5 11 3 13 1 15
 vcode0 code0_s 0 {vddl}
 vcode1 code1_s 0 pwl(0 {vddl}
@@ -46,7 +47,7 @@ vcode3 code3_s 0 pwl(0 {vddl}
 
 .control
 set num_threads=1
-save electrode vcom xchan.vdac xchan.write xchan.sense vdda#branch vddl#branch xchan.xcol.vfollow#branch
+save electrode vcom xchan.vdac xchan.write xchan.sense vdda#branch vddl#branch v.xchan.xcol.vfollow#branch
 tran 10n 737u
 echo "frame electrode vcom vdac_sample vdac_writeoff follower_a" > codes.txt
 let k = 0
@@ -59,7 +60,7 @@ while k < 16
   meas tran c find v(vcom) at=$&t_held
   meas tran ds find v(xchan.vdac) at=$&t_sample
   meas tran dw find v(xchan.vdac) at=$&t_writeoff
-  meas tran fa find i(xchan.xcol.vfollow) at=$&t_writeoff
+  meas tran fa find v.xchan.xcol.vfollow#branch at=$&t_writeoff
   echo "$&k $&e $&c $&ds $&dw $&fa" >> codes.txt
   let k = k + 1
 end

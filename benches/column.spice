@@ -105,6 +105,9 @@ vfollow vddp_8 vddp_live 0
 xpixel write_8 sense_8 electrode wr_far wr_b_far rd_far rd_b_far xf xf_b nsink_far vddp_live vss_8 pixel
 
 * live row lines, 160 pixels of gate load at the driver end and 159 at the far end
+* each lumped switch is one device of 160 (or 159) fingers, binned by one finger's width (the option in
+* pixel_load); a finger is 0.42001 um because 0.42 um times the count, divided back, rounds below the
+* smallest bin of the kit's models
 * the other pixels' switches in the row connect to their own C1 and follower sources, given here as two nodes
 * held near mid level by long-channel diode stacks, so their channel charge is that of pixels and draws no
 * dc current
@@ -120,26 +123,26 @@ xrow_fs_p3 row_fs_p2 row_fs row_fs vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 
 xrow_fs_n2 row_fs row_fs row_fs_n vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrow_fs_n1 row_fs_n row_fs_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xrow_wr_near row_c1 wr row_c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=67.20 l=0.5 ad=19.4880 as=19.4880 pd=227.20 ps=227.20
-xrow_wr_far row_c1 wr_far row_c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=66.78 l=0.5 ad=19.3662 as=19.3662 pd=225.78 ps=225.78
+xrow_wr_near row_c1 wr row_c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=67.2016 l=0.5 nf=160 ad=19.4880 as=19.4880 pd=227.20 ps=227.20
+xrow_wr_far row_c1 wr_far row_c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=66.7816 l=0.5 nf=159 ad=19.3662 as=19.3662 pd=225.78 ps=225.78
 rw_wr wr wr_far {column_row_r}
 cw_wr_near wr vss {column_row_c/2}
 cw_wr_far wr_far vss_8 {column_row_c/2}
 
-xrow_wr_b_near row_c1 wr_b row_c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w=67.20 l=0.5 ad=19.4880 as=19.4880 pd=227.20 ps=227.20
-xrow_wr_b_far row_c1 wr_b_far row_c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w=66.78 l=0.5 ad=19.3662 as=19.3662 pd=225.78 ps=225.78
+xrow_wr_b_near row_c1 wr_b row_c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w=67.2016 l=0.5 nf=160 ad=19.4880 as=19.4880 pd=227.20 ps=227.20
+xrow_wr_b_far row_c1 wr_b_far row_c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w=66.7816 l=0.5 nf=159 ad=19.3662 as=19.3662 pd=225.78 ps=225.78
 rw_wr_b wr_b wr_b_far {column_row_r}
 cw_wr_b_near wr_b vss {column_row_c/2}
 cw_wr_b_far wr_b_far vss_8 {column_row_c/2}
 
-xrow_rd_near row_fs rd row_fs vss sky130_fd_pr__nfet_g5v0d10v5 w=67.20 l=0.5 ad=19.4880 as=19.4880 pd=227.20 ps=227.20
-xrow_rd_far row_fs rd_far row_fs vss sky130_fd_pr__nfet_g5v0d10v5 w=66.78 l=0.5 ad=19.3662 as=19.3662 pd=225.78 ps=225.78
+xrow_rd_near row_fs rd row_fs vss sky130_fd_pr__nfet_g5v0d10v5 w=67.2016 l=0.5 nf=160 ad=19.4880 as=19.4880 pd=227.20 ps=227.20
+xrow_rd_far row_fs rd_far row_fs vss sky130_fd_pr__nfet_g5v0d10v5 w=66.7816 l=0.5 nf=159 ad=19.3662 as=19.3662 pd=225.78 ps=225.78
 rw_rd rd rd_far {column_row_r}
 cw_rd_near rd vss {column_row_c/2}
 cw_rd_far rd_far vss_8 {column_row_c/2}
 
-xrow_rd_b_near row_fs rd_b row_fs vddp sky130_fd_pr__pfet_g5v0d10v5 w=67.20 l=0.5 ad=19.4880 as=19.4880 pd=227.20 ps=227.20
-xrow_rd_b_far row_fs rd_b_far row_fs vddp sky130_fd_pr__pfet_g5v0d10v5 w=66.78 l=0.5 ad=19.3662 as=19.3662 pd=225.78 ps=225.78
+xrow_rd_b_near row_fs rd_b row_fs vddp sky130_fd_pr__pfet_g5v0d10v5 w=67.2016 l=0.5 nf=160 ad=19.4880 as=19.4880 pd=227.20 ps=227.20
+xrow_rd_b_far row_fs rd_b_far row_fs vddp sky130_fd_pr__pfet_g5v0d10v5 w=66.7816 l=0.5 nf=159 ad=19.3662 as=19.3662 pd=225.78 ps=225.78
 rw_rd_b rd_b rd_b_far {column_row_r}
 cw_rd_b_near rd_b vss {column_row_c/2}
 cw_rd_b_far rd_b_far vss_8 {column_row_c/2}

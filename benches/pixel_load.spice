@@ -1,10 +1,15 @@
 * pixel_load: n unselected pixels as one instance, every width, junction area and capacitor area scaled by n
 
+* each MOS of n pixels is one device of n fingers, and the models are binned by the width of one finger,
+* so that the n fingers load the lines as n pixels do; binned by the total width, the 5 V PMOS moved
+* the gate capacitance of the xf_b line by 10 % (column_cap bench)
+.option wnflag=1
+
 .subckt pixel_load write sense xf xf_b nsink vddp vss n=1
 
 * off write TGs
-xwn write vss c1 vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=0.5 ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
-xwp write vddp c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.42} l=0.5 ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
+xwn write vss c1 vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
+xwp write vddp c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
 
 * held frame buffers
 * the kit grows each side of a MIM by 0.15 um, so w is chosen for n times the area of one 10 x 10 cap
@@ -19,20 +24,20 @@ xhn1 hold_n hold_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=
 * followers and wells
 * the kit's well diodes leave large roundoff currents in ngspice once their anode is off ground, so the
 * junctions are given as their capacitance at mid bias, as in the pixel
-xfol vddp c1 fs fs sky130_fd_pr__nfet_g5v0d10v5 w={n*10} l=0.5 ad={n*2.9} as={n*2.9} pd={n*20.58} ps={n*20.58}
+xfol vddp c1 fs fs sky130_fd_pr__nfet_g5v0d10v5 w={n*10} l=0.5 nf={n} ad={n*2.9} as={n*2.9} pd={n*20.58} ps={n*20.58}
 cj_pwell fs vddp {n*24f}
 cj_dnwell vddp vss {n*26f}
 
 * sinks
-xsink fs nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=4 ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
+xsink fs nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=4 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
 
 * off sense TGs
-xrn fs vss sense vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=0.5 ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
-xrp fs vddp sense vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.42} l=0.5 ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
+xrn fs vss sense vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
+xrp fs vddp sense vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
 
 * transfer TGs and electrodes
-xtn fs xf electrode vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=0.5 ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
-xtp fs xf_b electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.42} l=0.5 ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
+xtn fs xf electrode vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
+xtp fs xf_b electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
 xc2 electrode vss sky130_fd_pr__cap_mim_m3_1 w={n*10.15-0.15} l=10
 
 * wire loads

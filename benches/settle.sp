@@ -3,11 +3,13 @@ iseline-column, full-scale steps of the column loop
 .param t0=20u frame=44.8u tr=2n
 .include benches/stimulus.spice
 
-* frames write levels 0, 15 and 0 with codes 15, 15 and 0
-vcode0 code0_s 0 pwl(0 {vddl} {t0+2*frame-5u} {vddl} {t0+2*frame-5u+tr} 0)
-vcode1 code1_s 0 pwl(0 {vddl} {t0+2*frame-5u} {vddl} {t0+2*frame-5u+tr} 0)
-vcode2 code2_s 0 pwl(0 {vddl} {t0+2*frame-5u} {vddl} {t0+2*frame-5u+tr} 0)
-vcode3 code3_s 0 pwl(0 {vddl} {t0+2*frame-5u} {vddl} {t0+2*frame-5u+tr} 0)
+* code 0 in every frame: frames latched while pol is high write the lowest level, 0.95 V, and the
+* inverted frames between them the highest, 2.85 V, so the second and third programs are the
+* full-scale step up and the full-scale step down
+vcode0 code0_s 0 0
+vcode1 code1_s 0 0
+vcode2 code2_s 0 0
+vcode3 code3_s 0 0
 
 .control
 set num_threads=1

@@ -153,9 +153,9 @@ xi_sink g_sink sk vddp vss bls_inv
 xj_sink sk sk_b vddp vss bls_inv
 xo_live rd sk live_b vddp vss bls_nor2
 xi_live live_b live vddp vss bls_inv
-xpass_live nsink live vsink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ vsink sits near 1 V, so an nfet alone passes it
+xpass_live nsink live vsink_row vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ vsink sits near 1 V, so an nfet alone passes it
 xoff_live nsink live_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpass_rows nsink_g sk vsink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpass_rows nsink_g sk vsink_row vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xoff_rows nsink_g sk_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * mirrors from ibias
@@ -172,8 +172,25 @@ xpn2 ibn pd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.
 xpk vsink pd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit gives 0.5 uA
 xdk vsink vsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the pixel sink's own geometry
 
+* row-slice sink bias on vddp, as the row drivers are: a row line holds 320 sink gates (about 1.3 pF),
+* which the 0.5 uA diode above recharged in 2.6 us after the pass opened, so the live sink ran short
+* through the first half of program. Ten times the current into ten copies of the sink keeps the same
+* gate voltage, recharges the line in about 0.3 us and settles it with a 40 ns time constant.
+xpkr vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ ten units of the 0.5 uA mirror
+xdkr0 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ten copies of the sink's own narrow geometry, so its gate voltage matches
+xdkr1 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdkr2 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdkr3 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdkr4 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdkr5 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdkr6 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdkr7 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdkr8 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdkr9 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * wire loads
 cw_nsink nsink vss 20f
 cw_nsink_g nsink_g vss 20f
 cw_vsink vsink vss 20f
+cw_vsink_row vsink_row vss 20f
 .ends bias_level_shift

@@ -3,15 +3,12 @@ import os
 import numpy as np
 
 from meas.data import read_table, report, run_dir
-from meas.levels import CODES, electrode_target, level
+from meas.levels import CODES, electrode_target
 
-# the code latched in each frame of the codes bench; frame k writes level k
+# the code latched in each frame of the codes bench; with the inversion the written levels run
+# through all sixteen, one a frame, and each is judged against the VCOM after its transfer
 CODE_ORDER = (15, 1, 13, 3, 11, 5, 9, 7, 7, 9, 5, 11, 3, 13, 1, 15)
 FRAME_COLUMNS = ("frame", "electrode", "vcom", "vdac_sample", "vdac_writeoff", "follower_a")
-
-
-def written_level(frame):
-    return level(frame)
 
 
 def frame_errors(table, codes=CODE_ORDER):
@@ -30,7 +27,8 @@ def codes_figures(table, supply, vdd, vddl, codes=CODE_ORDER):
     levels_written = np.array([electrode_target(code, vcom) for code, vcom in zip(codes, table["vcom"])])
     order = np.argsort(levels_written)
     steps = np.diff(electrode_by_level[order]) * 1e3
-    written = np.array([written_level(frame) for frame in range(len(codes))])
+    # the loop writes the target itself into the pixel; vdac carries it before the follower's drop
+    written = levels_written
     power = -(supply["vdda_a"][0] * vdd + supply["vddl_a"][0] * vddl) * 1e6
     if power <= 0:
         raise ValueError(f"channel power {power:.3g} uW is not positive: the supply currents are wrong")

@@ -5,6 +5,8 @@ from meas.data import read_columns, report, run_dir, sample
 READBACK_DELAY = 5e-6
 FINAL_BEFORE_WRITE_OFF = 0.1e-6
 PROGRAM_LENGTH = 12e-6
+# the lowest and highest levels are 1.9 V apart; a bench whose steps are smaller is not full scale
+FULL_SCALE_V = 1.8
 
 
 def rising_edges(time, signal, threshold):
@@ -27,6 +29,18 @@ def readback_errors(time, sense, rd, rd_high):
     return np.array(errors)
 
 
+def final_levels(time, sense, rd, rd_high):
+    """The sense line just before write off in every program."""
+    starts = rising_edges(time, rd, rd_high / 2)
+    return np.array([sample(time, sense, start + PROGRAM_LENGTH - FINAL_BEFORE_WRITE_OFF)[0] for start in starts])
+
+
+def check_full_scale(finals):
+    steps = np.diff(finals)
+    if len(steps) < 2 or steps[0] < FULL_SCALE_V or steps[-1] > -FULL_SCALE_V:
+        raise ValueError(f"the programs are not a full-scale step up then down: finals {finals} V")
+
+
 def write_slope(time, write, start, stop):
     """Largest slope of the write line, V/us, between two times, over 100 ns windows."""
     window = (time >= start) & (time <= stop)
@@ -41,6 +55,7 @@ def write_slope(time, write, start, stop):
 def main():
     data = read_columns(run_dir() / "settle_wave.txt", ["sense", "write", "rd"])
     time, rd = data["time"], data["rd"]
+    check_full_scale(final_levels(time, data["sense"], rd, rd.max()))
     errors = readback_errors(time, data["sense"], rd, rd.max())
     worst = int(np.argmax(np.abs(errors)))
     report("error_mv", abs(errors[worst]))

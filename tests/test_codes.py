@@ -59,3 +59,12 @@ def test_missing_frame():
 def test_supply_sign():
     with pytest.raises(ValueError):
         codes_figures(frames(), {"vdda_a": np.array([16e-6]), "vddl_a": np.array([0.0])}, 5.0, 1.8)
+
+
+def test_vdac_judged_against_the_written_level():
+    table = frames()
+    table["vdac_sample"] = table["vdac_sample"] + 0.004
+    table["vdac_writeoff"][5] += -0.009
+    figures = codes_figures(table, SUPPLY, 5.0, 1.8)
+    assert figures["vdac_sample_error_mv"] == pytest.approx(4)
+    assert figures["vdac_writeoff_error_mv"] == pytest.approx(9)

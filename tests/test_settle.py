@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.settle import readback_errors, rising_edges, write_slope
+from meas.settle import check_full_scale, readback_errors, rising_edges, write_slope
 
 
 def waveform(settle_error_mv):
@@ -37,3 +37,12 @@ def test_slope():
     time = np.arange(0, 10e-6, 10e-9)
     write = np.clip((time - 2e-6) * 1.5e6, 0, 2.0)
     assert write_slope(time, write, 0, 9e-6) == pytest.approx(1.5, rel=0.02)
+
+
+def test_full_scale_steps_both_ways():
+    check_full_scale(np.array([0.95, 2.85, 0.95]))
+    # the same level twice, or the steps in the wrong order, is not the full-scale bench
+    with pytest.raises(ValueError):
+        check_full_scale(np.array([2.85, 0.95, 0.95]))
+    with pytest.raises(ValueError):
+        check_full_scale(np.array([2.85, 0.95, 2.85]))

@@ -1,22 +1,36 @@
-# Column capacitance check
+# Column: the lumped PMOS switches loaded their lines 10 % off
 
-The column_cap bench compares each line of the column, less its estimated wire, with 239 pixel loads (n=1) and the live pixel, or with 320 pixels for the live row lines, from the imaginary part of the current at 1 MHz.
+## Seen
 
-| figure | tt | note |
+The column_cap bench compares each line of the column, less its estimated wire, with 239 pixel
+loads (n=1) and the live pixel, or with 320 pixels for the live row lines, from the imaginary part
+of the current at 1 MHz. The first cut gave, at tt (`--out build/work/pixel`):
+
+| figure | first cut | now |
 |---|---|---|
-| cap_write_ratio | 1.000 | |
-| cap_sense_ratio | 1.000 | |
-| cap_global_ratio | 1.101 | worst is xf_b |
-| cap_row_ratio | 0.887 | worst is rd_b with the row on |
+| cap_write_ratio | 1.000 | 1.0001 |
+| cap_sense_ratio | 1.000 | 1.000 |
+| cap_global_ratio | 1.101 (xf_b) | 0.997 |
+| cap_row_ratio | 0.887 (rd_b, row on) | 0.979 |
 
-The write and sense lines meet 5 %. The global and row lines do not.
+## Cause
 
-## Global lines
+pixel_load and the column's row switches stand for n pixels by one device n times as wide. The
+kit's models are binned by width, so a 12.6 um or 67 um PMOS took the parameters of a wide bin,
+whose gate capacitance per width differs from that of the 0.42 um device of one pixel. The PMOS
+switches of the row sit near their threshold at the held levels (C1 near 2.24 V, follower source
+near 1.62 V), where that difference shows most. A first try with nf = n failed because ngspice
+bins by total width unless told otherwise, and then by a finger width that rounds below 0.42 um.
 
-A pixel_load scales its widths by n, and a device n times as wide is not quite n narrow devices. In the kit's model the 0.42 um PMOS of the transfer TG loses a larger share of its drawn width than a 12.6 um one, so xf_b reads 10 % high against 239 separate pixels. Giving the wide device nf = n with the same total width was tried, and ngspice found no model bin for the 0.42 um fingers, so it was dropped.
+## Fix
 
-## Row lines
+Each lumped device has as many fingers as the pixels it stands for, and pixel_load sets ngspice's
+`wnflag` option so that models are binned by one finger's width. The row switches use fingers of
+0.42001 um, because 0.42 um times the count, divided back, rounds below the smallest bin. The sink
+gates of the row stay a capacitance of 3.87 fF each, as the bench measures on one pixel.
 
-The other 319 pixels of the live row are switches whose channels connect to nodes held near C1 (2.24 V) and near the follower source (1.62 V) by diode stacks. The PMOS sense and write switches sit near their threshold at these levels, so their gate capacitance follows the exact channel level, and rd_b reads 11 % low with the row on and wr_b 10 % high with it off. The sink gates of the row are a capacitance of 3.87 fF each, as this bench measures on one pixel, and meet 1 %.
+## Run
 
-Run: `signoff sim signoff/iseline.toml column_cap --corner tt --out build/work/pixel`.
+`signoff sim signoff/iseline.toml column_cap --corner tt --out build/work/lead/cc3`: the "now"
+column. The project rows column_write_cap, column_sense_cap, column_row_cap and column_global_cap
+judge these figures within 5 %.

@@ -1,0 +1,21 @@
+# C-2C DAC: steps unequal with the loads of the real output
+
+## Seen
+
+The first dac bench, with the segment selector and 40 fF of wire on vdac, gave codes whose
+steps within a segment differed by several mV from a quarter of the segment.
+
+## Cause
+
+A C-2C ladder divides exactly only when each node sees the capacitance the ladder assumes.
+The output's wire and the bottom plates of the MIM units (about 20 fF a unit) add to the nodes,
+so the termination and the bridge units must be sized against the loads, not drawn equal to the unit.
+
+## Fix
+
+cells/c2c_dac.spice sizes the termination at 19.47 um and the bridges at 22.56 and 22.5 um for
+40 fF on vdac and 20 fF of bottom plate a node; each size has its reason beside it.
+
+## Run
+
+`signoff sim signoff/iseline.toml dac --corner tt`: largest level error 0.63 mV, smallest step 99.9 mV.
