@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of the channel was reviewed by calculation before any circuit existed, and a second
-reading of the plan and the specification added three cases. Each finding below gives its failing
+The project's design review found the first ten faults below by calculation on the plan, before
+any circuit existed, and a second reading of the plan and the specification added three cases
+(11 to 13). Each finding below gives its failing
 case, its severity, the fix taken and the bench or run of this project that covers it. "Open"
 names the part of the work that will bring the cover.
 
@@ -106,3 +107,13 @@ names the part of the work that will bring the cover.
      - major
      - c1_hold_mv is measured with the write and sense lines running other rows' codes.
      - droop bench, c1_hold_mv at 70 C. The project row adding it to the codes error is open.
+
+Status of the covers in the CI run of commit cf9aa14 (2026-12-22, `bash .ci/run` on a clean clone).
+Run there and met at every corner that their rows name: the settle bench (finding 1), the mismatch
+bench (3), the column_cap rows (5), the droop bench (9), the loop bench (10) and the codes bench
+(11); the codes bench also printed vdac_sample_error_mv and vdac_writeoff_error_mv (2), which have
+no limit of their own. The Icarus bench ran and passed, 12428 checks (6, 12). Not run in CI,
+because no row uses them: the dac bench (2) and the shifters bench (8), each run
+with `signoff sim` at tt only, in earlier work on the blocks.
+Open as the table says: parts of 4, 6, 7 and 8, and 13, which stands in signoff/pending as
+electrode_error_with_hold.

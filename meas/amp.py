@@ -1,8 +1,6 @@
-from pathlib import Path
-
 import numpy as np
 
-from meas.data import read_columns, read_table, report, run_dir
+from meas.data import read_columns, read_numeric, read_table, report, run_dir
 
 LEVELS = (0.95, 1.9, 2.85)
 IBN_UA = 1.0
@@ -16,17 +14,7 @@ IDLE_WINDOW_S = (4e-6, 4.9e-6)
 
 def read_complex(path, names):
     """Read an ngspice wrdata file of complex vectors: (scale, real, imaginary) for each."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path} is not numeric: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != 3 * len(names):
-        raise ValueError(f"{path} has shape {table.shape}, expected {3 * len(names)} columns")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path} holds a value that is not finite")
+    table = read_numeric(path, 3 * len(names), min_rows=2)
     data = {"freq": table[:, 0]}
     for index, name in enumerate(names):
         data[name] = table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2]

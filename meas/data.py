@@ -11,8 +11,8 @@ def run_dir():
     return Path(folder)
 
 
-def read_columns(path, columns):
-    """Read an ngspice wrdata file: pairs of (scale, value) columns, one pair a vector."""
+def read_numeric(path, width, min_rows=1):
+    """Read an ngspice wrdata file as a finite numeric table of a known width."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
@@ -20,10 +20,16 @@ def read_columns(path, columns):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ValueError(f"{path} is not numeric: {error}") from None
-    if table.shape[0] == 0 or table.shape[1] != 2 * len(columns):
-        raise ValueError(f"{path} has shape {table.shape}, expected {2 * len(columns)} columns")
+    if table.shape[0] < min_rows or table.shape[1] != width:
+        raise ValueError(f"{path} has shape {table.shape}, expected {width} columns")
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path} holds a value that is not finite")
+    return table
+
+
+def read_columns(path, columns):
+    """Read an ngspice wrdata file: pairs of (scale, value) columns, one pair a vector."""
+    table = read_numeric(path, 2 * len(columns))
     data = {"time": table[:, 0]}
     for index, name in enumerate(columns):
         data[name] = table[:, 2 * index + 1]
