@@ -3,7 +3,7 @@ import os
 import numpy as np
 
 from meas.data import read_table, report, run_dir
-from meas.levels import CODES, electrode_target
+from meas.levels import frame_targets
 
 # the code latched in each frame of the codes bench; with the inversion the written levels run
 # through all sixteen, one a frame, and each is judged against the VCOM after its transfer
@@ -12,23 +12,16 @@ FRAME_COLUMNS = ("frame", "electrode", "vcom", "vdac_sample", "vdac_writeoff", "
 
 
 def frame_errors(table, codes=CODE_ORDER):
-    frames = table["frame"].astype(int)
-    if len(frames) != len(codes) or not np.array_equal(frames, np.arange(len(codes))):
-        raise ValueError("the frame table does not hold every frame in order")
-    targets = np.array([electrode_target(code, vcom) for code, vcom in zip(codes, table["vcom"])])
-    return (table["electrode"] - targets) * 1e3
+    return (table["electrode"] - frame_targets(table, codes)) * 1e3
 
 
 def codes_figures(table, supply, vdd, vddl, codes=CODE_ORDER):
-    error = frame_errors(table, codes)
-    worst = int(np.argmax(np.abs(error)))
-    electrode_by_level = table["electrode"]
-    # against the high vcom the written level is mirrored, so rebuild the level order from the target
-    levels_written = np.array([electrode_target(code, vcom) for code, vcom in zip(codes, table["vcom"])])
-    order = np.argsort(levels_written)
-    steps = np.diff(electrode_by_level[order]) * 1e3
     # the loop writes the target itself into the pixel; vdac carries it before the follower's drop
-    written = levels_written
+    written = frame_targets(table, codes)
+    error = (table["electrode"] - written) * 1e3
+    worst = int(np.argmax(np.abs(error)))
+    # against the high vcom the written level is mirrored, so the level order comes from the target
+    steps = np.diff(table["electrode"][np.argsort(written)]) * 1e3
     power = -(supply["vdda_a"][0] * vdd + supply["vddl_a"][0] * vddl) * 1e6
     if power <= 0:
         raise ValueError(f"channel power {power:.3g} uW is not positive: the supply currents are wrong")

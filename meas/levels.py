@@ -24,5 +24,13 @@ def electrode_target(code, vcom):
     raise ValueError(f"vcom {vcom:.3f} V is at neither rail")
 
 
+def frame_targets(table, codes):
+    """The electrode target of every frame of a bench table, from its code and its VCOM."""
+    frames = table["frame"].astype(int)
+    if len(frames) != len(codes) or not np.array_equal(frames, np.arange(len(codes))):
+        raise ValueError("the frame table does not hold every frame in order")
+    return np.array([electrode_target(code, vcom) for code, vcom in zip(codes, table["vcom"])])
+
+
 def all_levels():
     return np.array([level(n) for n in range(CODES)])

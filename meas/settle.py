@@ -21,17 +21,12 @@ def readback_errors(time, sense, rd, rd_high):
     starts = rising_edges(time, rd, rd_high / 2)
     if len(starts) < 2:
         raise ValueError(f"found {len(starts)} program phases, expected at least 2")
-    errors = []
-    for start in starts[1:]:
-        settled = sample(time, sense, start + READBACK_DELAY)[0]
-        final = sample(time, sense, start + PROGRAM_LENGTH - FINAL_BEFORE_WRITE_OFF)[0]
-        errors.append((settled - final) * 1e3)
-    return np.array(errors)
+    settled = np.array([sample(time, sense, start + READBACK_DELAY)[0] for start in starts[1:]])
+    return (settled - final_levels(time, sense, starts[1:])) * 1e3
 
 
-def final_levels(time, sense, rd, rd_high):
-    """The sense line just before write off in every program."""
-    starts = rising_edges(time, rd, rd_high / 2)
+def final_levels(time, sense, starts):
+    """The sense line just before write off in every program that opens at one of starts."""
     return np.array([sample(time, sense, start + PROGRAM_LENGTH - FINAL_BEFORE_WRITE_OFF)[0] for start in starts])
 
 
@@ -55,13 +50,13 @@ def write_slope(time, write, start, stop):
 def main():
     data = read_columns(run_dir() / "settle_wave.txt", ["sense", "write", "rd"])
     time, rd = data["time"], data["rd"]
-    check_full_scale(final_levels(time, data["sense"], rd, rd.max()))
+    starts = rising_edges(time, rd, rd.max() / 2)
+    check_full_scale(final_levels(time, data["sense"], starts))
     errors = readback_errors(time, data["sense"], rd, rd.max())
     worst = int(np.argmax(np.abs(errors)))
     report("error_mv", abs(errors[worst]))
     report("error_up_mv", errors[0])
     report("error_down_mv", errors[-1])
-    starts = rising_edges(time, rd, rd.max() / 2)
     # preset opens 5.25 us before program
     slopes = [write_slope(time, data["write"], start - 5.3e-6, start - 1.0e-6) for start in starts[1:]]
     report("write_slope_min_v_per_us", min(slopes))
