@@ -4,7 +4,7 @@ BUILD := build
 
 .PHONY: all test-logic clean
 
-all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice
+all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice
 
 # d_cosim loads the image by name, so the model line carries its absolute path. d_cosim cannot take
 # back a step: with its default 1 ns delay it cuts the analog step back to each output edge, and a
@@ -16,6 +16,12 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv | $(BUILD)
 $(BUILD)/sequencer_model.spice: $(BUILD)/sequencer.vvp
 	printf '.model seq_logic d_cosim simulation="ivlng" delay=12n sim_args=["%s"]\n' "$(abspath $<)" > $@
 
+# the kit's standard cells for the sequencer's output buffers, from wherever PDK_ROOT puts the kit
+$(BUILD)/sc_hd.spice: | $(BUILD)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" || { echo "no sky130_fd_sc_hd spice under $(PDK_ROOT)" >&2; exit 1; }
+	printf '.include %s\n' "$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@
+
 $(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv | $(BUILD)
 	$(IVERILOG) -g2012 -s sequencer_tb -o $@ $^
 
@@ -26,4 +32,4 @@ $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -f $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sequencer_tb.vvp
+	rm -f $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice $(BUILD)/sequencer_tb.vvp

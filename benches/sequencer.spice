@@ -1,5 +1,5 @@
 * sequencer in icarus through d_cosim, with kit buffers at vddl on every output
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/sc_hd.spice
 
 .subckt sequencer_cosim pclk hsync vsync rst_n code0 code1 code2 code3 vbp0 vbp1 vbp2 vbp3
 + sel0 sel1 sel2 sel3 b0 b1 b2 rst fb_rep fb_sen pre wr rd xf sink pol vddl vss

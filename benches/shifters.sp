@@ -1,7 +1,7 @@
 bias_level_shift block bench: delays, tg half skew, row edges, idle and mirror currents, enable and interlock
 
 .include cells/bias_level_shift.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/sc_hd.spice
 
 * supplies, vddp on its own source so the row slice can be told apart
 vvdda vdda 0 {vdd}

@@ -150,13 +150,13 @@ module sequencer #(
           PRE_OFF: pre <= 1'b0;
           SAMPLE: rst <= 1'b0;
           BITS_ON: {b2, b1, b0} <= {code_latched[1:0], 1'b1};
-          PROGRAM: {rd, sink} <= 2'b11;
+          PROGRAM: rd <= 1'b1;
           REPLICA_OFF: fb_rep <= 1'b0;
           SENSE_ON: fb_sen <= 1'b1;
           WRITE_OFF: wr <= 1'b0;
           SENSE_OFF: fb_sen <= 1'b0;
           REPLICA_ON: fb_rep <= 1'b1;
-          READ_OFF: {rd, sink, b2, b1, b0} <= '0;
+          READ_OFF: {rd, b2, b1, b0} <= '0;
           default: ;
         endcase
       end

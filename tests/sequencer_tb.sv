@@ -142,6 +142,7 @@ module sequencer_tb;
       if (xf) check(!(pre || rst || wr || rd), "xf overlaps preset, write or read");
       if (fb_rep && fb_sen) check(1'b0, "fb_rep and fb_sen both on");
       if (pre && rd) check(1'b0, "pre and rd both on");
+      if (sink) check(!(rd || wr || pre || fb_sen), "sink asserted during a line");
 
       // gaps of two counts
       if (rose(B0)) check(!rst && apart(now, fall_time[RST]), "rst off to b0 on under 2 counts");

@@ -45,13 +45,13 @@ Line phases, counts of pclk (16 MHz, 62.5 ns) after the registered HSYNC rise (c
   68  pre off
   72  sample: rst off
   74  b0 on, b1/b2 from code[1:0]
-  88  program: rd and sink on
+  88  program: rd on (the live row's sink follows rd)
   90  fb_rep off
   92  fb_sen on
   280 write off: wr off
   284 fb_sen off
   286 fb_rep on
-  288 read off: rd, sink off; b0, b1, b2 off
+  288 read off: rd off; b0, b1, b2 off
 Global transfer, counts after VSYNC is taken (deferred until read off when it falls inside a line):
   8 sink on, 16 xf on, 32 pol toggles, 256 xf off, 272 sink off (transfer ends)
 HSYNC is ignored from VSYNC until the transfer ends. The vbp HSYNC rises after VSYNC (counted also during the
