@@ -1,14 +1,15 @@
-iseline-column, sixteen one-line frames
+iseline-column, seventeen one-line frames through every level
 .include benches/channel.spice
 .param t0=20u frame=44.8u tr=2n
 .include benches/stimulus.spice
 
-* the codes of frames latched while pol is low are inverted, so the written levels run through all
-* sixteen, one a frame, and each frame is judged against the VCOM that follows its transfer
-* codes 15 1 13 3 11 5 9 7 7 9 5 11 3 13 1 15
-vcode0 code0_s 0 {vddl}
-vcode1 code1_s 0 pwl(0 {vddl}
-+ {t0+1*frame-5u} {vddl} {t0+1*frame-5u+tr} 0
+* the codes write the electrode levels 0 15 0 14 1 13 2 12 3 11 4 10 5 9 6 8 7, each judged against
+* the VCOM that follows its transfer: every level once after a full-swing first pair, and every transfer
+* moves the electrode across most of the range, so an error that follows the previous level shows.
+* Only codes 0 to 7 are latched, and the selector and DAC still see every level, because the sequencer
+* inverts the codes of alternate frames.
+* codes 0 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7
+vcode0 code0_s 0 pwl(0 0
 + {t0+3*frame-5u} 0 {t0+3*frame-5u+tr} {vddl}
 + {t0+5*frame-5u} {vddl} {t0+5*frame-5u+tr} 0
 + {t0+7*frame-5u} 0 {t0+7*frame-5u+tr} {vddl}
@@ -16,56 +17,39 @@ vcode1 code1_s 0 pwl(0 {vddl}
 + {t0+11*frame-5u} 0 {t0+11*frame-5u+tr} {vddl}
 + {t0+13*frame-5u} {vddl} {t0+13*frame-5u+tr} 0
 + {t0+15*frame-5u} 0 {t0+15*frame-5u+tr} {vddl})
-vcode2 code2_s 0 pwl(0 {vddl}
-+ {t0+1*frame-5u} {vddl} {t0+1*frame-5u+tr} 0
-+ {t0+2*frame-5u} 0 {t0+2*frame-5u+tr} {vddl}
-+ {t0+3*frame-5u} {vddl} {t0+3*frame-5u+tr} 0
+vcode1 code1_s 0 pwl(0 0
 + {t0+5*frame-5u} 0 {t0+5*frame-5u+tr} {vddl}
-+ {t0+6*frame-5u} {vddl} {t0+6*frame-5u+tr} 0
-+ {t0+7*frame-5u} 0 {t0+7*frame-5u+tr} {vddl}
 + {t0+9*frame-5u} {vddl} {t0+9*frame-5u+tr} 0
-+ {t0+10*frame-5u} 0 {t0+10*frame-5u+tr} {vddl}
-+ {t0+11*frame-5u} {vddl} {t0+11*frame-5u+tr} 0
-+ {t0+13*frame-5u} 0 {t0+13*frame-5u+tr} {vddl}
-+ {t0+14*frame-5u} {vddl} {t0+14*frame-5u+tr} 0
-+ {t0+15*frame-5u} 0 {t0+15*frame-5u+tr} {vddl})
-vcode3 code3_s 0 pwl(0 {vddl}
-+ {t0+1*frame-5u} {vddl} {t0+1*frame-5u+tr} 0
-+ {t0+2*frame-5u} 0 {t0+2*frame-5u+tr} {vddl}
-+ {t0+3*frame-5u} {vddl} {t0+3*frame-5u+tr} 0
-+ {t0+4*frame-5u} 0 {t0+4*frame-5u+tr} {vddl}
-+ {t0+5*frame-5u} {vddl} {t0+5*frame-5u+tr} 0
-+ {t0+6*frame-5u} 0 {t0+6*frame-5u+tr} {vddl}
-+ {t0+7*frame-5u} {vddl} {t0+7*frame-5u+tr} 0
-+ {t0+9*frame-5u} 0 {t0+9*frame-5u+tr} {vddl}
-+ {t0+10*frame-5u} {vddl} {t0+10*frame-5u+tr} 0
-+ {t0+11*frame-5u} 0 {t0+11*frame-5u+tr} {vddl}
-+ {t0+12*frame-5u} {vddl} {t0+12*frame-5u+tr} 0
-+ {t0+13*frame-5u} 0 {t0+13*frame-5u+tr} {vddl}
-+ {t0+14*frame-5u} {vddl} {t0+14*frame-5u+tr} 0
-+ {t0+15*frame-5u} 0 {t0+15*frame-5u+tr} {vddl})
++ {t0+13*frame-5u} 0 {t0+13*frame-5u+tr} {vddl})
+vcode2 code2_s 0 pwl(0 0
++ {t0+9*frame-5u} 0 {t0+9*frame-5u+tr} {vddl})
+vcode3 code3_s 0 0
 
 .control
 set num_threads=1
-save electrode vcom xchan.vdac xchan.write xchan.sense vdda#branch vddl#branch v.xchan.xcol.vfollow#branch
-tran 10n 737u
-echo "frame electrode vcom vdac_sample vdac_writeoff follower_a" > codes.txt
+save electrode vcom xchan.vdac xchan.write xchan.sense vdda#branch vddl#branch vddp#branch v.xchan.xcol.vfollow#branch
+tran 10n 782u
+echo "frame electrode vcom vdac_sample vdac_writeoff follower_a vddp_line_a vddp_blank_a" > codes.txt
 let k = 0
-while k < 16
+while k < 17
   let start = 20u + k * 44.8u
   let t_sample = start + 5.4u
   let t_writeoff = start + 17.4u
   let t_held = start + 43.5u
+  let t_blank = start + 22.4u
+  let t_next = start + 44.8u
   meas tran e find v(electrode) at=$&t_held
   meas tran c find v(vcom) at=$&t_held
   meas tran ds find v(xchan.vdac) at=$&t_sample
   meas tran dw find v(xchan.vdac) at=$&t_writeoff
   meas tran fa find v.xchan.xcol.vfollow#branch at=$&t_writeoff
-  echo "$&k $&e $&c $&ds $&dw $&fa" >> codes.txt
+  meas tran pl avg i(vddp) from=$&start to=$&t_blank
+  meas tran pb avg i(vddp) from=$&t_blank to=$&t_next
+  echo "$&k $&e $&c $&ds $&dw $&fa $&pl $&pb" >> codes.txt
   let k = k + 1
 end
-meas tran ia avg i(vdda) from=20u to=737u
-meas tran il avg i(vddl) from=20u to=737u
+meas tran ia avg i(vdda) from=20u to=782u
+meas tran il avg i(vddl) from=20u to=782u
 echo "vdda_a vddl_a" > codes_supply.txt
 echo "$&ia $&il" >> codes_supply.txt
 wrdata codes_wave.txt v(electrode) v(xchan.write) v(xchan.sense) v(xchan.vdac)

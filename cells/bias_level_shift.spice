@@ -174,17 +174,16 @@ xdk vsink vsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1
 
 * row-slice sink bias on vddp, as the row drivers are: a row line holds 320 sink gates (about 1.3 pF),
 * which the 0.5 uA diode above recharged in 2.6 us after the pass opened, so the live sink ran short
-* through the first half of program. Nine times the current into ten copies of the sink recharges the
+* through the first half of program. Eight times the current into ten copies of the sink recharges the
 * line in about 0.3 us and settles it with a 40 ns time constant.
-xpkr0 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nine units of the 0.5 uA mirror into ten sink copies: 0.45 uA a live sink, under the 0.5 uA stretch figure
-xpkr1 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ repeated, because one 18 um device falls in another bin and ran 18 % short
+xpkr0 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units of the 0.5 uA mirror into ten sink copies: 0.4 uA a diode, about 0.45 uA in a pixel sink at its higher drain voltage
+xpkr1 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ repeated, because one wide device falls in another model bin and ran 18 % short
 xpkr2 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpkr3 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpkr4 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpkr5 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpkr6 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpkr7 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpkr8 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdkr0 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ten copies of the sink's own narrow geometry, so its gate voltage matches
 xdkr1 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdkr2 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
