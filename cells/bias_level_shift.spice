@@ -70,22 +70,29 @@ xben en_b en vdda vss bls_inv
 xien2 enable ena_b vdda vss bls_inv
 xben2 ena_b ena vdda vss bls_inv
 
+* latch supply of the shifters
+* with vdda up and vddl down every latch holds a random state, which vddl overwrites as it passes the
+* nmos threshold. From vdda a wrong latch draws 18 uA meanwhile (fast), and all fifteen 270 uA. While
+* enable is low the latches share a keeper of one latch pmos's size, so together they draw what one would.
+xlat_on vlatch en_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vdda to the latches while enabled, about 1 kohm
+xlat_keep vlatch vss vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the latch pmos's own size
+
 * shifters
-xls_sel0 sel0_l q_sel0 qb_sel0 vddl vdda vss bls_shift
-xls_sel1 sel1_l q_sel1 qb_sel1 vddl vdda vss bls_shift
-xls_sel2 sel2_l q_sel2 qb_sel2 vddl vdda vss bls_shift
-xls_sel3 sel3_l q_sel3 qb_sel3 vddl vdda vss bls_shift
-xls_b0 b0_l q_b0 qb_b0 vddl vdda vss bls_shift
-xls_b1 b1_l q_b1 qb_b1 vddl vdda vss bls_shift
-xls_b2 b2_l q_b2 qb_b2 vddl vdda vss bls_shift
-xls_rst rst_l q_rst qb_rst vddl vdda vss bls_shift
-xls_fbrep fbrep_l q_fbrep qb_fbrep vddl vdda vss bls_shift
-xls_fbsen fbsen_l q_fbsen qb_fbsen vddl vdda vss bls_shift
-xls_pre pre_l q_pre qb_pre vddl vdda vss bls_shift
-xls_wr wr_l q_wr qb_wr vddl vdda vss bls_shift
-xls_rd rd_l q_rd qb_rd vddl vdda vss bls_shift
-xls_xf xf_l q_xf qb_xf vddl vdda vss bls_shift
-xls_sink sink_l q_sink qb_sink vddl vdda vss bls_shift
+xls_sel0 sel0_l q_sel0 qb_sel0 vddl vlatch vss bls_shift
+xls_sel1 sel1_l q_sel1 qb_sel1 vddl vlatch vss bls_shift
+xls_sel2 sel2_l q_sel2 qb_sel2 vddl vlatch vss bls_shift
+xls_sel3 sel3_l q_sel3 qb_sel3 vddl vlatch vss bls_shift
+xls_b0 b0_l q_b0 qb_b0 vddl vlatch vss bls_shift
+xls_b1 b1_l q_b1 qb_b1 vddl vlatch vss bls_shift
+xls_b2 b2_l q_b2 qb_b2 vddl vlatch vss bls_shift
+xls_rst rst_l q_rst qb_rst vddl vlatch vss bls_shift
+xls_fbrep fbrep_l q_fbrep qb_fbrep vddl vlatch vss bls_shift
+xls_fbsen fbsen_l q_fbsen qb_fbsen vddl vlatch vss bls_shift
+xls_pre pre_l q_pre qb_pre vddl vlatch vss bls_shift
+xls_wr wr_l q_wr qb_wr vddl vlatch vss bls_shift
+xls_rd rd_l q_rd qb_rd vddl vlatch vss bls_shift
+xls_xf xf_l q_xf qb_xf vddl vlatch vss bls_shift
+xls_sink sink_l q_sink qb_sink vddl vlatch vss bls_shift
 
 * plain phases: x from q and x_b from qb, two matched stages each
 xa_sel0 q_sel0 ena g_sel0 vdda vss bls_nand2
@@ -201,4 +208,5 @@ cw_nsink nsink vss 20f
 cw_nsink_g nsink_g vss 20f
 cw_vsink vsink vss 20f
 cw_vsink_row vsink_row vss 20f
+cw_vlatch vlatch vss 20f
 .ends bias_level_shift
