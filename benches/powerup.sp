@@ -1,11 +1,10 @@
 iseline-column, power-up in both supply orders with enable low, then one line and one transfer
 .include benches/channel.spice
 
-* part a ramps the 5 V rails (vdda with vddp) first and vddl 5 us after, part b the reverse. Between
-* them enable, reset and every rail fall. Within a part, at microseconds from its start: first ramp at
-* 1, second at 26, reset released at 50, a vsync at 51 whose transfer runs while enable is still low,
-* enable at 71, the line at 80 and its transfer from the vsync at 102.4. Part a writes code 0 and
-* part b code 15.
+* two parts 140 us apart, part a with vdda and vddp first and part b with vddl first. In each, at us
+* from its start: ramps at 1 and 26, reset released at 50, a vsync at 51 whose transfer falls while
+* enable is low, enable at 71, a line at 80 (code 0 in part a, 15 in part b) and its transfer from the
+* vsync at 102.4. Enable, reset and every rail fall between the parts.
 .param part_a=0 part_b=140u
 .param ramp=20u fall=10u tr=2n tedge=20n
 

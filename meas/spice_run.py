@@ -1,5 +1,3 @@
-"""Decks of command benches: composed from the project's decks, run in ngspice, figures read back."""
-
 import math
 import os
 import re

@@ -1,7 +1,8 @@
 import pytest
 
 from meas.electrode_hold import error_with_hold
-from meas.spice_run import compose, log_faults, parse_figures, require, set_temperature
+from meas.spice_run import (compose, log_faults, parse_figures, require, run_measure, run_ngspice,
+                            set_temperature)
 
 DECK = """title of the deck
 .include ../cells/pixel.spice
@@ -77,3 +78,18 @@ def test_error_with_hold_rejects_a_signed_input():
         error_with_hold(-12.0, 0.48, 0.44)
     with pytest.raises(ValueError):
         error_with_hold(12.0, -0.48, 0.44)
+
+
+def test_ngspice_run_passes_and_fails(tmp_path):
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n{extra}\n.endc\n.end\n"
+    log = run_ngspice(deck.format(extra=""), tmp_path / "good", "divider")
+    assert "5.000000e-01" in log.read_text()
+    with pytest.raises(RuntimeError):
+        run_ngspice(deck.format(extra="tran 1n 10n\nmeas tran x find v(b) at=1u"), tmp_path / "bad", "divider")
+    with pytest.raises(RuntimeError):
+        run_ngspice("broken\nx1 a b nosuchcell\n.end\n", tmp_path / "broken", "broken")
+
+
+def test_measure_on_an_empty_folder_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run_measure("meas.droop", tmp_path)

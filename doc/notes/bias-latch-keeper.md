@@ -18,6 +18,8 @@ A keeper of 0.42/20 was tried first. At slow it could not lift a switching latch
 
 The peak rows judge the largest 1 us average of each rail current over the whole powerup run, so they also hold the channel's normal peaks: about 20 uA on vdda, 134 to 168 uA on vddp at transfer and 0.2 uA on vddl. vddl feeds only the sequencer's output buffers in this bench, since the sequencer itself runs in Icarus and draws nothing. The bounds are 100 uA on vdda, 350 uA on vddp and 1 uA on vddl, about five, two and five times those peaks and far below the 1.7 mA of a channel whose phases come up at random with nothing gating them. The 1 us average leaves out the spikes of a few nanoseconds at the row drivers' edges (25 mA on vddp at fast), which local decoupling serves.
 
+The phase rows count a switch as on from 0.4 V of gate drive (its gate above vss, or its PMOS gate below the rail), once both 5 V rails are above 1.5 V. Below that the drivers' own PMOS cannot yet hold their outputs, and every PMOS gate trails its rail by up to a threshold. A DC sweep of one 0.42/0.5 device at 200 nA/um put the thresholds at 0.56 to 0.81 V (nfet) and 0.69 to 0.98 V (pfet) over the three corners, through `signoff sim` of a deck that is not kept.
+
 The bench ramps vddp together with vdda. vddp ahead of vdda is a separate hazard, described in the note on that order.
 
 ## Runs
@@ -27,7 +29,7 @@ The bench ramps vddp together with vdda. vddp ahead of vdda is a separate hazard
 | figure | corner | before | after |
 |---|---|---|---|
 | powerup peak_vdda_ua | tt | 181.1 | 39.2 |
-| powerup peak_vdda_ua | slow | | 20.1 |
+| powerup peak_vdda_ua | slow | not run | 20.1 |
 | powerup peak_vdda_ua | fast | 268.6 | 67.7 |
 | shifters delay_max_ns | tt, slow, fast | 2.44, 2.84, 2.27 | 2.50, 2.91, 2.33 |
 | shifters skew_max_ns | tt, slow, fast | 1.15, 1.36, 1.13 | 1.21, 1.41, 1.18 |
