@@ -1,8 +1,8 @@
 iseline-column, power-up in both supply orders with enable low, then one line and one transfer
 .include benches/channel.spice
 
-* two parts 140 us apart, part a with vdda and vddp first and part b with vddl first. In each, at us
-* from its start: ramps at 1 and 26, reset released at 50, a vsync at 51 whose transfer falls while
+* two parts 140 us apart, part a with vdda and vddp first and part b with vddl first, then vddp ahead
+* of vdda. In each, at us from its start: ramps at 1 and 26 (vddp at 13 in part b), reset released at 50, a vsync at 51 whose transfer falls while
 * enable is low, enable at 71, a line at 80 (code 0 in part a, 15 in part b) and its transfer from the
 * vsync at 102.4. Enable, reset and every rail fall between the parts.
 .param part_a=0 part_b=140u
@@ -12,7 +12,7 @@ iseline-column, power-up in both supply orders with enable low, then one line an
 vdda vdda 0 pwl(0 0 {part_a+1u} 0 {part_a+1u+ramp} {vdd} {part_a+128u} {vdd} {part_a+128u+fall} 0
 + {part_b+26u} 0 {part_b+26u+ramp} {vdd})
 vddp vddp 0 pwl(0 0 {part_a+1u} 0 {part_a+1u+ramp} {vdd} {part_a+128u} {vdd} {part_a+128u+fall} 0
-+ {part_b+26u} 0 {part_b+26u+ramp} {vdd})
++ {part_b+13u} 0 {part_b+13u+ramp} {vdd})
 vddl vddl 0 pwl(0 0 {part_a+26u} 0 {part_a+26u+ramp} {vddl} {part_a+128u} {vddl} {part_a+128u+fall} 0
 + {part_b+1u} 0 {part_b+1u+ramp} {vddl})
 

@@ -141,22 +141,32 @@ xo_fbsen qb_fbsen ena_b q_pre h_fbsen vdda vss bls_nor3
 xj_fbsen h_fbsen fb_sen_b vdda vss bls_inv
 
 * row-driver slice on vddp
+* each line's last gate sits on vddp and takes enable there too, so that vddp ahead of vdda, with every
+* vdda gate still at 0, leaves wr, rd, xf and the sinks off. enable is low until vdda is good.
+xienp enable enp_b vddp vss bls_inv
+xbenp enp_b enp vddp vss bls_inv
 xa_wr q_wr ena g_wr vdda vss bls_nand2
-xi_wr g_wr wr vddp vss bls_drv
 xo_wr qb_wr ena_b h_wr vdda vss bls_nor2
-xj_wr h_wr wr_b vddp vss bls_drv
+xp_wr h_wr enp gp_wr vddp vss bls_nand2
+xi_wr gp_wr wr vddp vss bls_drv
+xq_wr g_wr enp_b hp_wr vddp vss bls_nor2
+xj_wr hp_wr wr_b vddp vss bls_drv
 xa_rd q_rd ena qb_pre g_rd vdda vss bls_nand3
-xi_rd g_rd rd vddp vss bls_drv
 xo_rd qb_rd ena_b q_pre h_rd vdda vss bls_nor3
-xj_rd h_rd rd_b vddp vss bls_drv
+xp_rd h_rd enp gp_rd vddp vss bls_nand2
+xi_rd gp_rd rd vddp vss bls_drv
+xq_rd g_rd enp_b hp_rd vddp vss bls_nor2
+xj_rd hp_rd rd_b vddp vss bls_drv
 xa_xf q_xf ena g_xf vdda vss bls_nand2
-xi_xf g_xf xf vddp vss bls_drv
 xo_xf qb_xf ena_b h_xf vdda vss bls_nor2
-xj_xf h_xf xf_b vddp vss bls_drv
+xp_xf h_xf enp gp_xf vddp vss bls_nand2
+xi_xf gp_xf xf vddp vss bls_drv
+xq_xf g_xf enp_b hp_xf vddp vss bls_nor2
+xj_xf hp_xf xf_b vddp vss bls_drv
 
 * sink gates: nsink for the live row while rd or sink, nsink_g for every other row while sink
 xa_sink q_sink ena g_sink vdda vss bls_nand2
-xi_sink g_sink sk vddp vss bls_inv
+xq_sink g_sink enp_b sk vddp vss bls_nor2
 xj_sink sk sk_b vddp vss bls_inv
 xo_live rd sk live_b vddp vss bls_nor2
 xi_live live_b live vddp vss bls_inv
@@ -183,14 +193,15 @@ xdk vsink vsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1
 * which the 0.5 uA diode above recharged in 2.6 us after the pass opened, so the live sink ran short
 * through the first half of program. Eight times the current into ten copies of the sink recharges the
 * line in about 0.3 us and settles it with a 40 ns time constant.
-xpkr0 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units of the 0.5 uA mirror into ten sink copies: 0.4 uA a diode, about 0.45 uA in a pixel sink at its higher drain voltage
-xpkr1 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ repeated, because one wide device falls in another model bin and ran 18 % short
-xpkr2 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpkr3 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpkr4 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpkr5 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpkr6 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpkr7 vsink_row pd vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrow_on vddp_row enp_b vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the row bias only with enable on vddp, because pd sits at 0 while vdda is down
+xpkr0 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units of the 0.5 uA mirror into ten sink copies: 0.4 uA a diode, about 0.45 uA in a pixel sink at its higher drain voltage
+xpkr1 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ repeated, because one wide device falls in another model bin and ran 18 % short
+xpkr2 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpkr3 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpkr4 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpkr5 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpkr6 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpkr7 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdkr0 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ten copies of the sink's own narrow geometry, so its gate voltage matches
 xdkr1 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdkr2 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

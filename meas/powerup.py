@@ -19,9 +19,9 @@ GRID_STEP = 10e-9
 # the electrode is judged as in the codes bench, about 5 us after xf falls
 JUDGE_DELAY = 4.9e-6
 
-# each phase as (n gate, p gate, rail of the p half)
+# each phase as (n gate, p gate, rail of its drivers and of the p half)
 PHASES = {
-    "pre": ("pre", None, None),
+    "pre": ("pre", None, "vdda"),
     "read": ("rd", "rd_b", "vddp"),
     "sense": ("fb_sen", "fb_sen_b", "vdda"),
     "transfer": ("xf", "xf_b", "vddp"),
@@ -59,13 +59,17 @@ def positive_runs(time, margin):
     return runs
 
 
-def rails_up(waves):
-    return (waves["vdda"] > RAIL_JUDGED) & (waves["vddp"] > RAIL_JUDGED)
+def rail_up(waves, phase):
+    """Where the rail of a phase's drivers holds their outputs, so that its gates are judged."""
+    return waves[PHASES[phase][2]] > RAIL_JUDGED
+
+
+def judged_drive(waves, phase):
+    return np.where(rail_up(waves, phase), gate_drive(waves, phase) - GATE_ON, -1.0)
 
 
 def longest_overlap_ns(waves, first, second):
-    margin = np.minimum(gate_drive(waves, first), gate_drive(waves, second)) - GATE_ON
-    margin = np.where(rails_up(waves), margin, -1.0)
+    margin = np.minimum(judged_drive(waves, first), judged_drive(waves, second))
     return 1e9 * max(positive_runs(waves["time"], margin), default=0.0)
 
 
@@ -74,9 +78,9 @@ def enable_low(waves):
 
 
 def phase_on_ns(waves, window):
-    """Total time that any phase conducts inside the window, once the rails are up."""
-    drive = np.max([gate_drive(waves, phase) for phase in PHASES], axis=0)
-    margin = np.where(window & rails_up(waves), drive - GATE_ON, -1.0)
+    """Total time that any phase conducts inside the window, each once the rail of its drivers is up."""
+    drive = np.max([judged_drive(waves, phase) for phase in PHASES], axis=0)
+    margin = np.where(window, drive, -1.0)
     return 1e9 * sum(positive_runs(waves["time"], margin))
 
 

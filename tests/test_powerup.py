@@ -138,3 +138,20 @@ def test_p_gates_trailing_a_low_rail_are_not_judged():
     figures = powerup.figures(waves)
     # judged from 1.5 V (11 us) until the gates follow at 2 V (13 us)
     assert figures["overlap_transfer_write_ns"] == pytest.approx(2000, abs=2 * STEP * 1e9)
+
+
+def test_row_phase_counts_with_vddp_up_and_vdda_down():
+    waves = bench()
+    time = waves["time"]
+    # part b: vddp up 10 us ahead of vdda, the transfer and write lines driven high meanwhile
+    waves["vdda"] = np.where((time >= 100e-6) & (time < 115e-6), 0.0, waves["vdda"])
+    waves["xf"] += pulse(time, 108e-6, 111e-6)
+    waves["wr"] += pulse(time, 109e-6, 110e-6)
+    figures = powerup.figures(waves)
+    assert figures["phase_on_enable_low_ns"] == pytest.approx(3000, abs=2 * STEP * 1e9)
+    assert figures["overlap_transfer_write_ns"] == pytest.approx(1000, abs=2 * STEP * 1e9)
+    # the pre-discharge runs on vdda, so it is not judged while vdda is down
+    waves = bench()
+    waves["vdda"] = np.where((time >= 100e-6) & (time < 115e-6), 0.0, waves["vdda"])
+    waves["pre"] += pulse(time, 108e-6, 111e-6)
+    assert powerup.figures(waves)["phase_on_enable_low_ns"] == 0
