@@ -15,7 +15,7 @@ xwp write vddp c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={
 * the kit grows each side of a MIM by 0.15 um, so w is chosen for n times the area of one 10 x 10 cap
 * a long-channel diode stack holds c1 near mid level, because the real C1 levels are unknown and the
 * node must have a dc path. it draws 20 to 200 nA whatever n is.
-xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w={n*10.15-0.15} l=10
+xc1 vss c1 sky130_fd_pr__cap_mim_m3_1 w={n*10.15-0.15} l=10
 xhp1 vddp hold_p hold_p vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhp2 hold_p c1 c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhn2 c1 c1 hold_n vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -35,9 +35,11 @@ xsink fs nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=4 nf={n} ad={n*
 xrn fs vss sense vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
 xrp fs vddp sense vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
 
-* transfer TGs and electrodes
-xtn fs xf electrode vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
-xtp fs xf_b electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
+* transfer TGs, their dummies and electrodes
+xtn fs xf electrode vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.56} l=0.5 nf={n} ad={n*0.1624} as={n*0.1624} pd={n*1.7} ps={n*1.7}
+xtp fs xf_b electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.56} l=0.5 nf={n} ad={n*0.1624} as={n*0.1624} pd={n*1.7} ps={n*1.7}
+xtdn electrode xf_b electrode vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
+xtdp electrode xf electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
 xc2 electrode vss sky130_fd_pr__cap_mim_m3_1 w={n*10.15-0.15} l=10
 
 * wire loads

@@ -7,7 +7,8 @@ xwn write wr c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.121
 xwp write wr_b c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * frame buffer, 10 x 10 um under the shield
-xc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* top plate on vss, because the metal4 over the top plate faces the electrode and c1 floats until transfer
+xc1 vss c1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * follower, W/L 20 so it stays near weak inversion at 0.5 uA
 xfol vddp c1 fs fs sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -26,9 +27,14 @@ xsink fs nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.12
 xrn fs rd sense vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrp fs rd_b sense vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* transfer TG, minimum size for the same reason as the write TG
-xtn fs xf electrode vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtp fs xf_b electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* transfer TG with dummies on the electrode side, driven by the opposite phase
+* below about 1 V the pmos half is off and the nmos channel charge alone lands on C2, so each half has a
+* dummy of the smallest size that takes up its charge. the electrode side gets about three quarters of
+* the switch's charge, so the switch is 0.56 um wide against the dummy's 0.42 (pixel_steps bench).
+xtn fs xf electrode vss sky130_fd_pr__nfet_g5v0d10v5 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+xtp fs xf_b electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.56 l=0.5 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+xtdn electrode xf_b electrode vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtdp electrode xf electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * electrode store
 xc2 electrode vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
