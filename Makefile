@@ -2,9 +2,9 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 BUILD := build
 
-.PHONY: all test-logic clean
+.PHONY: all layout test-logic clean
 
-all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice
+all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice layout
 
 # d_cosim loads the image by name, so the model line carries its absolute path. d_cosim cannot take
 # back a step: with its default 1 ns delay it cuts the analog step back to each output edge, and a
@@ -22,6 +22,18 @@ $(BUILD)/sc_hd.spice: | $(BUILD)
 	@test -f "$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" || { echo "no sky130_fd_sc_hd spice under $(PDK_ROOT)" >&2; exit 1; }
 	printf '.include %s\n' "$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@
 
+# drawn blocks, from their Magic scripts
+MAGIC ?= magic
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/gds/pixel.gds
+
+# the script writes the pixel and its 2 x 2 tile at pitch (pixel_tile.gds)
+$(BUILD)/gds/pixel.gds: layout/pixel.tcl
+	@test -f "$(MAGIC_RC)" || { echo "no sky130A magicrc under PDK_ROOT" >&2; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
+	@test -f $@ && test -f $(BUILD)/gds/pixel_tile.gds
+
 $(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv | $(BUILD)
 	$(IVERILOG) -g2012 -s sequencer_tb -o $@ $^
 
@@ -33,3 +45,4 @@ $(BUILD):
 
 clean:
 	rm -f $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice $(BUILD)/sequencer_tb.vvp
+	rm -rf $(BUILD)/gds $(BUILD)/mag

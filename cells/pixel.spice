@@ -6,19 +6,12 @@
 xwn write wr c1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwp write wr_b c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* frame buffer, 10 x 10 um under the shield
+* frame buffer, 6.6 x 18 um, the most that two MIMs leave at a 20 um pitch
 * top plate on vss, because the metal4 over the top plate faces the electrode and c1 floats until transfer
-xc1 vss c1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1 vss c1 sky130_fd_pr__cap_mim_m3_1 w=6.6 l=18
 
 * follower, W/L 20 so it stays near weak inversion at 0.5 uA
 xfol vddp c1 fs fs sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* isolated p-well on fs, deep n-well on vddp
-* the kit's well diodes are given as their capacitance at mid bias (72 um2 of p-well, 120 um2 of deep
-* n-well). with the anode off ground their tiny series resistance leaves roundoff currents of up to
-* hundreds of uA in ngspice. their leakage is under 0.1 pA at 70 C, into nodes that are driven.
-cj_pwell fs vddp 24f
-cj_dnwell vddp vss 26f
 
 * sink, long channel for an overdrive of about 0.3 V at 0.5 uA
 xsink fs nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,13 +29,8 @@ xtp fs xf_b electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.56 l=0.5 ad=0.1624 a
 xtdn electrode xf_b electrode vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtdp electrode xf electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* electrode store
-xc2 electrode vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* wire loads
-* the electrode is the top-metal mirror, 16 x 16 um over the vss light shield
-cw_c1 c1 vss 1.5f
-cw_fs fs vss 2f
-cw_electrode electrode vss 10f
+* electrode store, top plate on the electrode and bottom plate on vss, so that the column lines that pass
+* under it see vss
+xc2 electrode vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=18
 
 .ends pixel
