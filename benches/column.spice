@@ -1,19 +1,29 @@
 * column: 239 pixel loads in eight segments with column wire and rail RC, the live pixel at the far end
 
-* write and sense lines, metal2 0.5 um wide and 480 um a segment
-.param column_segment_r = 120
-.param column_segment_c = 96f
-* vddp on a metal3 strap 3 um wide, vss on the metal4 light shield
-.param column_vddp_r = 7.5
-.param column_vss_r = 1.6
-.param column_vddp_c = 96f
-* live row lines, metal1 0.3 um wide over 320 pixels
-.param column_row_r = 2.1k
-.param column_row_c = 1.02p
-* gate of a sink in saturation, as the column_cap bench measures it on one pixel
-.param column_sink_gate_c = 3.87f
-* this column's share of each global line
-.param column_global_c = 768f
+* estimates from the drawn 2 x 2 tile: a 20 um pitch, so a segment of 30 pixels is 600 um, and the wire
+* capacitance a pixel from the extracted pixel (signoff extract), times the pixels that a line crosses.
+* metal sheets 125 mohm/sq (metal1, metal2) and 47 mohm/sq (metal4)
+
+* write and sense lines, metal2 0.3 um wide, 6.2 and 6.4 fF a pixel
+.param column_segment_r = 250
+.param column_segment_c = 190f
+* vddp on a metal2 strap 1.85 um wide, 83 fF a pixel, most of it the deep n-well's junction to the
+* substrate; vss on the metal4 plane, 10.6 um wide along the column, beside the 7 um metal2 shield
+.param column_vddp_r = 40.5
+.param column_vss_r = 2.1
+.param column_vddp_c = 2.49p
+* live row lines, metal1 0.28 um wide over 320 pixels (6.4 mm), 6.0 to 6.2 fF a pixel
+.param column_row_r = 2.86k
+.param column_row_c = 1.94p
+* the rest of a pixel's nsink besides the row wire above, mostly the gate of a sink in saturation, as the
+* column_cap bench measures it on the extracted pixel (9.0 fF in all)
+.param column_sink_gate_c = 2.93f
+* this column's share of each global line: xf and xf_b 6.5 fF a pixel over 240 pixels. nsink_g stands for
+* the other rows' nsink lines as well, each the 9.0 fF of a pixel's nsink less the load's own sink gate
+* (5.1 fF over 239 rows), besides its own line (4.7 fF a pixel)
+.param column_global_c = 1.56p
+.param column_sink_line_c = 1.12p
+.param column_global_sink_c = {1.22p + column_sink_line_c}
 
 .include benches/pixel_load.spice
 
@@ -110,13 +120,13 @@ xpixel write_8 sense_8 electrode wr_far wr_b_far rd_far rd_b_far xf xf_b nsink_f
 * smallest bin of the kit's models
 * the other pixels' switches in the row connect to their own C1 and follower sources, given here as two nodes
 * held near mid level by long-channel diode stacks, so their channel charge is that of pixels and draws no
-* dc current
-xrow_c1 row_c1 vss sky130_fd_pr__cap_mim_m3_1 w={319*10.15-0.15} l=10
+* dc current. row_fs holds 319 times the 16 fF of an extracted pixel's fs (wire and p-well)
+xrow_c1 row_c1 vss sky130_fd_pr__cap_mim_m3_1 w={319*6.75-0.15} l=18
 xrow_hold_p1 vddp row_hold_p row_hold_p vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrow_hold_p2 row_hold_p row_c1 row_c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrow_hold_n2 row_c1 row_c1 row_hold_n vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrow_hold_n1 row_hold_n row_hold_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrow_fs row_fs vss sky130_fd_pr__cap_mim_m3_1 w=480 l=10
+xrow_fs row_fs vss sky130_fd_pr__cap_mim_m3_1 w=258 l=10
 xrow_fs_p1 vddp row_fs_p1 row_fs_p1 vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrow_fs_p2 row_fs_p1 row_fs_p2 row_fs_p2 vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrow_fs_p3 row_fs_p2 row_fs row_fs vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -155,6 +165,6 @@ cw_nsink_far nsink_far vss_8 {column_row_c/2+159*column_sink_gate_c}
 * global lines
 cw_xf xf vss {column_global_c}
 cw_xf_b xf_b vss {column_global_c}
-cw_nsink_g nsink_g vss {column_global_c}
+cw_nsink_g nsink_g vss {column_global_sink_c}
 
 .ends column

@@ -1,4 +1,4 @@
-column line capacitance against one pixel load and one pixel
+column line capacitance against the extracted pixel
 
 .include ../cells/pixel.spice
 .include column.spice
@@ -69,13 +69,9 @@ rpix_xf_b pix_xf_b_drive pix_xf_b 10
 rpix_nsink pix_nsink_drive pix_nsink 10
 xpix pix_write pix_sense pix_electrode pix_wr pix_wr_b pix_rd pix_rd_b pix_xf pix_xf_b pix_nsink pix_vddp 0 pixel
 
-* wire in the column, from its own parameters
-vwire_segment wire_segment 0 dc 0 ac 1
-cwire_segment wire_segment 0 {column_segment_c}
-vwire_row wire_row 0 dc 0 ac 1
-cwire_row wire_row 0 {column_row_c}
-vwire_global wire_global 0 dc 0 ac 1
-cwire_global wire_global 0 {column_global_c}
+* the own wire of the global sink line, which no pixel port reaches
+vwire_sink_line wire_sink_line 0 dc 0 ac 1
+cwire_sink_line wire_sink_line 0 {column_sink_line_c}
 
 .control
 set num_threads=1
@@ -84,12 +80,8 @@ let omega = 2*pi*1e6
 echo "line state column load pixel" > caps.txt
 
 ac lin 1 1meg 1meg
-let segment = -imag(i(vwire_segment))/omega
-let row = -imag(i(vwire_row))/omega
-let global = -imag(i(vwire_global))/omega
-echo "wire_segment dc $&segment 0 0" >> caps.txt
-echo "wire_row dc $&row 0 0" >> caps.txt
-echo "wire_global dc $&global 0 0" >> caps.txt
+let sink_line = -imag(i(vwire_sink_line))/omega
+echo "wire_sink_line dc $&sink_line 0 0" >> caps.txt
 
 * column lines and global lines
 foreach line write sense xf xf_b

@@ -12,21 +12,21 @@ xwn write vss c1 vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*
 xwp write vddp c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
 
 * held frame buffers
-* the kit grows each side of a MIM by 0.15 um, so w is chosen for n times the area of one 10 x 10 cap
+* the kit grows each side of a MIM by 0.15 um, so w is chosen for n times the area of one 6.6 x 18 cap
 * a long-channel diode stack holds c1 near mid level, because the real C1 levels are unknown and the
 * node must have a dc path. it draws 20 to 200 nA whatever n is.
-xc1 vss c1 sky130_fd_pr__cap_mim_m3_1 w={n*10.15-0.15} l=10
+xc1 vss c1 sky130_fd_pr__cap_mim_m3_1 w={n*6.75-0.15} l=18
 xhp1 vddp hold_p hold_p vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhp2 hold_p c1 c1 vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhn2 c1 c1 hold_n vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhn1 hold_n hold_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* followers and wells
+* followers and their p-wells
 * the kit's well diodes leave large roundoff currents in ngspice once their anode is off ground, so the
-* junctions are given as their capacitance at mid bias, as in the pixel
+* follower's p-well junction is given as its capacitance at mid bias (15 um2 drawn, 0.33 fF/um2). the deep
+* n-well's junction to the substrate is in the column's vddp estimate.
 xfol vddp c1 fs fs sky130_fd_pr__nfet_g5v0d10v5 w={n*10} l=0.5 nf={n} ad={n*2.9} as={n*2.9} pd={n*20.58} ps={n*20.58}
-cj_pwell fs vddp {n*24f}
-cj_dnwell vddp vss {n*26f}
+cj_pwell fs vddp {n*5f}
 
 * sinks
 xsink fs nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=4 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
@@ -40,11 +40,11 @@ xtn fs xf electrode vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.56} l=0.5 nf={n} ad=
 xtp fs xf_b electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.56} l=0.5 nf={n} ad={n*0.1624} as={n*0.1624} pd={n*1.7} ps={n*1.7}
 xtdn electrode xf_b electrode vss sky130_fd_pr__nfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
 xtdp electrode xf electrode vddp sky130_fd_pr__pfet_g5v0d10v5 w={n*0.42} l=0.5 nf={n} ad={n*0.1218} as={n*0.1218} pd={n*1.42} ps={n*1.42}
-xc2 electrode vss sky130_fd_pr__cap_mim_m3_1 w={n*10.15-0.15} l=10
+xc2 electrode vss sky130_fd_pr__cap_mim_m3_1 w={n*6.75-0.15} l=18
 
-* wire loads
-cw_c1 c1 vss {n*1.5f}
-cw_fs fs vss {n*2f}
-cw_electrode electrode vss {n*10f}
+* wire loads, the totals of the extracted pixel
+cw_c1 c1 vss {n*32.8f}
+cw_fs fs vss {n*11.4f}
+cw_electrode electrode vss {n*39.4f}
 
 .ends pixel_load

@@ -89,7 +89,7 @@ set x_dp 14.1
 set x_fs_upper 14.95
 set x_write 15.5
 set x_sense 16.1
-set x_vddp 16.7
+set x_vddp 18.9
 set x_vss 17.6
 set x_sink 10.8
 set x_shield 6.5
@@ -153,7 +153,7 @@ foreach dx {-0.79 0.79} {
 }
 stub [expr {$x_f - 1.7}] $x_fs $f_source
 via1 $x_fs $f_source
-stub [expr {$x_f - 0.9}] 17.4 $f_drain
+stub [expr {$x_f - 0.9}] [expr {$x_vddp + 0.2}] $f_drain
 via1 $x_vddp $f_drain
 
 # follower's p-well tap on fs, below the fingers
@@ -254,9 +254,11 @@ via1 $x_shield $b
 via1 $x_vss $b
 
 # metal2: column lines, local tracks and the shield under C1's bottom plate
-foreach x [list $x_sense $x_write $x_vddp $x_vss] {
+# vddp carries every sink's current at transfer, so it is a 1.85 um strap
+foreach x [list $x_sense $x_write $x_vss] {
     rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $pitch
 }
+rect m2 [expr {$x_vddp - 0.9}] 0 [expr {$x_vddp + 0.95}] $pitch
 label_at sense m2 $x_sense 0.5 1
 label_at write m2 $x_write 0.5 1
 label_at vddp m2 $x_vddp 0.5 1

@@ -1,14 +1,13 @@
-"""Column line capacitance against the pixel loads and pixels it stands for."""
+"""Column line capacitance against the pixels it stands for, each as drawn and extracted."""
 
 import os
 import sys
 from pathlib import Path
 
 LOADS = 239
-SEGMENTS = 8
 ROW_PIXELS = 320
 COLUMN_LINES = ("write", "sense")
-GLOBAL_LINES = ("xf", "xf_b", "nsink_g")
+GLOBAL_LINES = ("xf", "xf_b")
 ROW_LINES = ("wr", "wr_b", "rd", "rd_b", "nsink")
 ROW_STATES = ("off", "on")
 
@@ -43,28 +42,34 @@ def worst(ratios):
 
 
 def ratios(table):
-    segment = entry(table, "wire_segment")[0]
-    row = entry(table, "wire_row")[0]
-    global_wire = entry(table, "wire_global")[0]
-    if min(segment, row, global_wire) <= 0:
-        raise ValueError("wire capacitance missing")
+    """Each line of the column, wire and devices, against the pixels it stands for.
+
+    The column's live pixel, with its switches off, is one unselected pixel. nsink_g gathers the other
+    rows' nsink lines, each a pixel's nsink, and its own wire, which no pixel port reaches.
+    """
+    sink_line = entry(table, "wire_sink_line")[0]
+    if sink_line <= 0:
+        raise ValueError("wire capacitance of the sink line missing")
 
     result = {}
     for line in COLUMN_LINES:
-        column, load_one, pixel = entry(table, line)
-        result[f"cap_{line}_ratio"] = (column - SEGMENTS * segment - pixel) / (LOADS * load_one)
+        column, _, pixel = entry(table, line)
+        result[f"cap_{line}_ratio"] = (column - pixel) / (LOADS * pixel)
 
     global_ratios = []
     for line in GLOBAL_LINES:
-        column, load_one, pixel = entry(table, line)
-        global_ratios.append((column - global_wire - pixel) / (LOADS * load_one))
+        column, _, pixel = entry(table, line)
+        global_ratios.append((column - pixel) / (LOADS * pixel))
+    column = entry(table, "nsink_g")[0]
+    pixel = entry(table, "nsink", "off")[2]
+    global_ratios.append((column - sink_line) / (LOADS * pixel))
     result["cap_global_ratio"] = worst(global_ratios)
 
     row_ratios = []
     for line in ROW_LINES:
         for state in ROW_STATES:
             column, _, pixel = entry(table, line, state)
-            row_ratios.append((column - row) / (ROW_PIXELS * pixel))
+            row_ratios.append(column / (ROW_PIXELS * pixel))
     result["cap_row_ratio"] = worst(row_ratios)
     return result
 

@@ -64,5 +64,6 @@ Reset: every output low (pol = 0).
 Levels: vref = 0.9 1.3 1.9 2.5 2.9 V; level(n) = vref[n/4] + (vref[n/4+1]-vref[n/4])*((n%4)+0.5)/4, 0.95 .. 2.85 V;
 level(n) + level(15-n) = 3.8 V.
 
-Column environment (estimates): pixel pitch 16 um, column 3.84 mm; write line about 1 pF, sense line about 1.3 pF
-with 239 loads; pixel follower about W/L 20 in weak inversion at 0.5 uA; C1, C2 >= 200 fF (10 x 10 um MIM).
+Column environment (estimates from the drawn 2 x 2 tile): pixel pitch 20 um, column 4.8 mm; write and sense lines
+metal2, about 6.3 fF of wire a pixel besides the off switches; pixel follower about W/L 20 in weak inversion at 0.5 uA;
+C1 and C2 are 6.6 x 18 um MIMs (247 fF each).
