@@ -172,7 +172,9 @@ mcon 17.0 $f_drain
 # write TG: outer c1, inner write, with a vss guard between its strips; sense TG: inner fs, outer sense
 # (both outer strips on b, to the right); transfer TG: outer electrode, inner fs. fs runs on two
 # tracks, so that no electrode strip crosses it
-foreach {y line_n line_p width} [list $y_w wr wr_b 0.42 $y_r rd rd_b 0.42 $y_t xf xf_b 0.56] {
+# each pmos gate goes up to the second line, 1.095 um above the band
+foreach {y line_n line_p width p_gate} [list $y_w wr wr_b 0.42 1.095 $y_r rd rd_b 0.42 1.095 \
+        $y_t xf xf_b 0.56 1.095] {
     mos ${line_n}_n nfet $x_n $y $width 0.5
     mos ${line_n}_p pfet $x_p $y $width 0.5
     set a [expr {$y - 0.155}]
@@ -182,7 +184,7 @@ foreach {y line_n line_p width} [list $y_w wr wr_b 0.42 $y_r rd rd_b 0.42 $y_t x
     line [expr {$y + 1.095}] $line_p
     guard [expr {$y + 1.515}]
     gate $x_n [expr {$y + 0.33}] [expr {$y + 0.675}]
-    gate $x_p [expr {$y + 0.35}] [expr {$y + 1.095}]
+    gate $x_p [expr {$y + 0.35}] [expr {$y + $p_gate}]
     foreach x [list [expr {$x_n + 0.395}] [expr {$x_p - 0.395}]] {
         mcon $x $a
     }
