@@ -34,3 +34,22 @@ gates of the row stay a capacitance of 3.87 fF each, as the bench measures on on
 `signoff sim signoff/iseline.toml column_cap --corner tt --out build/work/lead/cc3`: the "now"
 column. The project rows column_write_cap, column_sense_cap, column_row_cap and column_global_cap
 judge these figures within 5 %.
+
+## Drawn pixel
+
+Once the pixel is drawn, the bench's pixel is the extracted one, wire included, so each line of the
+column is judged against the pixels it stands for as drawn: the write, sense, xf and xf_b lines against
+239 pixels besides the live one, the row lines against 320, and nsink_g against 239 pixels' nsink
+plus its own wire, which no pixel port reaches (column_sink_line_c). The column's wire estimates come
+from the extracted pixel at the 20 um pitch of the tile. The extracted pixel's nsink reads 9.0 fF, of
+which the row wire is 6.05 fF, so a lumped sink gate of the row is now 2.93 fF, and the other rows'
+nsink lines add 5.1 fF a row to nsink_g besides the loads' own sink gates.
+
+| figure | drawn pixel |
+|---|---|
+| cap_write_ratio | 1.020 |
+| cap_sense_ratio | 0.991 |
+| cap_global_ratio | 1.011 |
+| cap_row_ratio | 1.018 |
+
+Run: `signoff sim signoff/iseline.toml column_cap --corner tt` with the pixel's layout key in place.

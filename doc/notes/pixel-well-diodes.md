@@ -12,6 +12,10 @@ The kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` and `sky130_fd_pr__diode
 
 The p-well and deep n-well junctions are given as capacitors (`cj_pwell`, 24 fF, and `cj_dnwell`, 26 fF, per pixel) at the values the kit's diodes give in an AC run with the anode grounded (72 um2 of p-well at 3 V reverse, 120 um2 of deep n-well at 5 V). Their leakage from the kit's saturation currents is under 0.1 pA at 70 C and goes into nodes that are driven, so it does not enter the droop figure.
 
+The drawn pixel's schematic has neither capacitor, because LVS refuses ideal elements, and its extraction
+carries the deep n-well's junction to the substrate. pixel_load keeps the p-well one, scaled to the drawn
+p-well of 15 um2 (5 fF a pixel).
+
 ## Runs
 
 `one.sp`, `one2.sp`, `t4.sp` and `cj.sp` in `build/work/pixel_dev/smoke`, plain ngspice at tt and 27 C.
