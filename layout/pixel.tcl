@@ -56,8 +56,8 @@ proc stub {x1 x2 y {half 0.13}} {
     rect m1 [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
 }
 
-# a device centred on its diffusion, gate contact on top (or below with flip); the generators draw at
-# the origin, so each device is drawn in a cell of its own and placed
+# a device with the generator's origin at x, y, gate contact on top (or below with flip); the
+# generators draw at the origin, so each device is drawn in a cell of its own and placed
 proc mos {name type x y w l {nf 1} {flip 0}} {
     set parameters [dict merge [sky130::sky130_fd_pr__${type}_g5v0d10v5_defaults] \
         [list w $w l $l nf $nf guard 0 topc [expr {!$flip}] botc $flip viasrc 0 viadrn 0 viagate 0]]
