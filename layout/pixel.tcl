@@ -301,6 +301,9 @@ getcell pixel_c2 child 0 0
 via2 $x_vss 9.97
 rect m4 8.86 [expr {$y_i - 0.9}] 11.0 [expr {$y_i + 0.9}]
 
+# C2's bottom plate reaches left over the nmos switches, so that vss metal lies over every device
+rect m3 9.75 0.77 10.5 19.17
+
 # electrode: metal5 mirror, down through the island to the transfer switches
 rect m5 0.8 0.8 [expr {$pitch - 0.8}] [expr {$pitch - 0.8}]
 via4 9.99 $y_i

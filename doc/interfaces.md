@@ -66,4 +66,4 @@ level(n) + level(15-n) = 3.8 V.
 
 Column environment (estimates from the drawn 2 x 2 tile): pixel pitch 20 um, column 4.8 mm; write and sense lines
 metal2, about 6.3 fF of wire a pixel besides the off switches; pixel follower about W/L 20 in weak inversion at 0.5 uA;
-C1 and C2 are 6.6 x 18 um MIMs (247 fF each).
+C1 and C2 are 6.6 x 18 um MIMs (245 fF each).

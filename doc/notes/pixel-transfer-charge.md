@@ -28,7 +28,7 @@ The transfer TG has a dummy of each kind on the electrode side, with both strips
 nmos on xf_b and a pmos on xf, so that each turns on as its half turns off and takes up a charge that
 tracks the level. A dummy of the smallest size (0.42/0.5) over-compensated the 0.42 um switch (+1.9 mV
 at the lowest level), so the switch is 0.56 um wide. C1 and C2 grew to the 6.6 x 18 um that the drawn
-tile leaves (247 fF each). The write TG is left as it was.
+tile leaves (245 fF each). The write TG is left as it was.
 
 | run | lowest level | middle | highest |
 |---|---|---|---|
