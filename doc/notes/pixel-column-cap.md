@@ -50,6 +50,6 @@ nsink lines add 5.1 fF a row to nsink_g besides the loads' own sink gates.
 | cap_write_ratio | 1.020 |
 | cap_sense_ratio | 0.991 |
 | cap_global_ratio | 1.011 |
-| cap_row_ratio | 1.018 |
+| cap_row_ratio | 1.017 |
 
 Run: `signoff sim signoff/iseline.toml column_cap --corner tt` with the pixel's layout key in place.

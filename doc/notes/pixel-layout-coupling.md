@@ -9,13 +9,13 @@ two nodes that hold a level (fF):
 | coupling | first layout | now |
 |---|---|---|
 | c1 to write | 0.51 | 0.095 |
-| c1 to sense | 0.29 | 0.011 |
-| c1 to wr, to wr_b | 0.54, 0.07 | 0.050, 0.043 |
-| electrode to xf, to xf_b | 0.42, 0.79 | 0.160, 0.152 |
-| electrode to rd_b | 0.81 | 0.012 |
-| electrode to sense | 0.45 | 0.021 |
-| electrode to fs | 0.66 | 0.35 |
-| c1 to electrode | 0.18 | 0.15 |
+| c1 to sense | 0.29 | 0.009 |
+| c1 to wr, to wr_b | 0.54, 0.07 | 0.047, 0.041 |
+| electrode to xf, to xf_b | 0.42, 0.79 | 0.150, 0.143 |
+| electrode to rd_b | 0.81 | 0.010 |
+| electrode to sense | 0.45 | 0.018 |
+| electrode to fs | 0.66 | 0.34 |
+| c1 to electrode | 0.18 | 0.12 |
 
 On C1 and C2 (about 275 and 285 fF with their wiring) 0.5 fF is 1.8 mV for every volt that the
 line moves. The write and sense lines move with every other row while C1 waits for the transfer, and
@@ -33,12 +33,13 @@ ran beside the electrode track.
 The c1 and electrode tracks are on the left, under C1's bottom plate contact and the electrode's
 island, and the column lines are on the right, where only the write and sense strips reach them. A vss
 guard in metal1 runs between every band of switch strips and its gate lines, and another between the
-write TG's two strips. fs runs on two tracks, so that no electrode strip crosses it.
+write TG's two strips. fs runs on two tracks, so that no electrode strip crosses it. C2's bottom
+plate, on vss, reaches over the nmos switches, so that vss metal lies over every device.
 
 C1's top plate is on vss and the metal4 plane covers its bottom plate, which is on c1, so the electrode
-sees 0.15 fF of C1 where a top plate on c1 would have put about 6.5 fF under it. What remains between
+sees 0.12 fF of C1 where a top plate on c1 would have put about 6.5 fF under it. What remains between
 the electrode and fs is mostly the transfer TG's own strips. When C1 is rewritten to the other extreme
-and fs follows it, the electrode moves by about 2 mV, which is most of the 5.3 mV that the droop bench
+and fs follows it, the electrode moves by about 2 mV, which is most of the 5.0 mV that the droop bench
 now reads at tt (1.3 mV on the schematic).
 
 ## Run

@@ -26,5 +26,5 @@ droop row reads 2588 to 2661 mV at slow, tt and fast.
 The n-well tap fault: `signoff sim signoff/iseline.toml droop --corner tt` in a patched copy of the
 project after `make layout`. The gate fault: `signoff run signoff/iseline.toml --only faults -j 1`,
 whose run on the patched copy (build/work/faults) gave the figures above. Its clean run of the whole
-specification was stopped, because that repeats every bench; the droop row reads 4.8 to 5.9 mV without
+specification was stopped, because that repeats every bench; the droop row reads 4.5 to 5.6 mV without
 the fault.

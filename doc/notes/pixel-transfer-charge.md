@@ -33,9 +33,9 @@ tile leaves (245 fF each). The write TG is left as it was.
 | run | lowest level | middle | highest |
 |---|---|---|---|
 | pixel_steps, transfer step, tt, schematic with dummies | -0.04 mV | +0.41 mV | +0.20 mV |
-| pixel_steps, pixel error, tt, extracted | -2.10 mV | -1.15 mV | +0.49 mV |
-| pixel_steps, pixel error, slow, extracted | -1.68 mV | -0.29 mV | +0.86 mV |
-| pixel_steps, pixel error, fast, extracted | -2.90 mV | -1.82 mV | +0.11 mV |
+| pixel_steps, pixel error, tt, extracted | -2.05 mV | -1.09 mV | +0.55 mV |
+| pixel_steps, pixel error, slow, extracted | -1.63 mV | -0.25 mV | +0.90 mV |
+| pixel_steps, pixel error, fast, extracted | -2.84 mV | -1.76 mV | +0.18 mV |
 
 The codes bench, worst electrode error of the sixteen levels:
 
