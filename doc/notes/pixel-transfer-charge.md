@@ -43,11 +43,12 @@ The codes bench, worst electrode error of the sixteen levels:
 |---|---|---|---|
 | before (10 x 10 um MIMs, schematic) | | 9.37 mV | |
 | dummies (10 x 10 um MIMs, schematic) | 5.75 mV | 4.26 mV | 3.37 mV |
-| drawn, extracted | | 3.69 mV | |
+| drawn, extracted | 4.48 mV | 3.61 mV | 3.67 mV |
 
 ## Run
 
 `signoff sim signoff/iseline.toml pixel_steps --corner slow,tt,fast` and
 `signoff sim signoff/iseline.toml codes --corner tt -j 1` (slow and fast with `--corner slow,fast`),
 the first row of the codes table on the commit before this change. The extracted rows are runs with the
-pixel's layout key in place.
+pixel's layout key in place; the codes runs at slow and fast were made before C2's bottom plate was
+widened over the nmos switches, which moved the tt figure by 0.08 mV.
