@@ -14,12 +14,12 @@ every other part of the channel the same (the pixel extracted, column_amp as sch
 | 16 (level 7) | +0.51 | +2.03 | -1.52 |
 | worst of 17 | 5.59 | 5.77 | |
 
-The rails move every level down by 1.0 to 1.5 mV, which is within the 1 mV that the error budget gives
-the follower's program-to-transfer difference plus its share of rounding. At transfer each column's 240
-sinks draw about 100 uA through the vddp strap (8 segments of 40.5 ohm), which lowers the followers'
-drain by up to 30 mV at the far end; the long sink and the follower's own high drain resistance keep
-that from the electrode. The worst electrode error does not grow, because the shift is of one sign and
-the extracted pixel's errors at the two ends of the range are of opposite signs.
+The rails move every level down by 1.0 to 1.5 mV. The plan's error budget gives 1 mV to the follower's
+program-to-transfer difference with the ground drop at transfer included, so the rails take that and up
+to 0.5 mV more. The worst electrode error does not grow, because the shift is of one sign and the
+extracted pixel's errors at the two ends of the range are of opposite signs. At transfer each column's
+240 sinks draw about 100 uA through the vddp strap (8 segments of 40.5 ohm), so the far end of vddp
+sits up to about 30 mV low, by hand arithmetic. That was not probed in these runs.
 
 ## Run
 
