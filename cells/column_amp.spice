@@ -2,29 +2,38 @@
 .subckt column_amp inp sense out fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b ibn ibp vsink vdda vss
 
 * bias references, 1 uA each
+* the pmos reference runs at about 0.6 V overdrive, so every pmos source mirrored from it has a low gm
 xmbn ibn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbp ibp ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbp ibp ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode gate biases, 0.5 uA each
-* weak diodes set vcp and vcn one saturation voltage beyond the cascodes' own vgs
-xmcpd vcp vcp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=10 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* weak diodes set vcp and vcn one saturation voltage beyond the cascodes' own vgs, clear of the
+* high-overdrive folding sources and summing mirror
+xmcpd vcp vcp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcpi vcp ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcnd vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmcni vcn ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcnd vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmcni vcn ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nmos input pair, 15 um2 each for matching
+* nmos input pair, 15 um2 a side in two halves for the common centroid
 xtn tn ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1 a2 inp tn vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=10 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xm2 a1 inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=10 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xm1a a2 inp tn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=7.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1b a2 inp tn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=7.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2a a1 inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=7.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2b a1 inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=7.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pmos input pair, 32 um2 each, body on the common source
-xtp tp ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3 b2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 b1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pmos input pair, 34 um2 a side in two halves, body on the common source
+* w/l near 0.5 for twice the gm of a 2/16 device at the same gate area, which the dac's trim assumes
+xtp tp ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3a b2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3b b2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4a b1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4b b1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* folding sources, 1.5 uA
-xm5 a1 ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm6 a2 ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* folding sources, 1.5 uA, two 6/20 in series for a gm a third of the old 6/10 at 4 times the area
+xm5a a1 ibp a1s vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm5b a1s ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm6a a2 ibp a2s vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm6b a2s ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm7 xl_p vcp a1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm8 gp vcp a2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -35,10 +44,13 @@ xm15 gn vpab gp vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xm16 gp vnab gn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * summing mirror with cascodes
-xm11 xl_n vcn b1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm12 gn vcn b2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm9 b1 xl_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm10 b2 xl_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=10 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* two 4.5/20 in series a side: overdrive about 0.45 V, as far as gn leaves room for the cascode
+xm11 xl_n vcn b1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm12 gn vcn b2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm9a b1 xl_n b1s vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xm9b b1s xl_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xm10a b2 xl_n b2s vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xm10b b2s xl_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * class-ab bias stacks, 0.5 uA, output devices at four times this
 xrp1 rp rp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -46,40 +58,86 @@ xrp2 vpab vpab rp vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4
 xrps vpab ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrn1 rn rn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrn2 vnab vnab rn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrns vnab ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrns vnab ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output stage
-xop out gp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xon out gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* output stage, fingers as drawn
+xopa out gp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xopb out gp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xopc out gp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xopd out gp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xona out gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xonb out gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* miller compensation, split over both gates, nulling resistors near 50k
-xrz1 out cz1 vss sky130_fd_pr__res_high_po w=0.69 l=100
-xrz2 out cz2 vss sky130_fd_pr__res_high_po w=0.69 l=100
+* miller compensation, split over both gates
+* nulling resistors near 100k put a left-half-plane zero near 1 MHz, against the follower's pole
+xrz1 out cz1 vss sky130_fd_pr__res_high_po w=0.69 l=200
+xrz2 out cz2 vss sky130_fd_pr__res_high_po w=0.69 l=200
 xcc1 gp cz1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc2 gn cz2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * slew boost up: sinks at b2 once inn sits well below inp
 * the threshold device swallows the narrow side's quiescent share, so the boost adds no small-signal gm
-xbut bu ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the pair is nine equal units, 1 to 8: a single 8 um device falls in another model bin and made the
+* ratio near 1 to 2.5, which left the threshold with no margin at slow
+xbut bu ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbu1 du inn bu bu sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbu2 vss inp bu bu sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbuh du ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xbu2a vss inp bu bu sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbu2b vss inp bu bu sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbu2c vss inp bu bu sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbu2d vss inp bu bu sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbu2e vss inp bu bu sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbu2f vss inp bu bu sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbu2g vss inp bu bu sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbu2h vss inp bu bu sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuh du ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbud du du vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuo b2 du vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbuoa b2 du vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbuob b2 du vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbuoc b2 du vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbuod b2 du vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * slew boost down: sources into a2 once inp sits well below inn
-xbdt bd ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbdt bd ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbd1 dd inp bd bd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbd2 vss inn bd bd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbdh dd ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xbd2a vss inn bd bd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd2b vss inn bd bd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd2c vss inn bd bd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd2d vss inn bd bd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd2e vss inn bd bd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd2f vss inn bd bd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd2g vss inn bd bd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbd2h vss inn bd bd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbdh dd ibn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbdd dd dd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbdo pd dd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbpd pd pd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbpo a2 pd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xbpoa a2 pd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpob a2 pd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpoc a2 pd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpod a2 pd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * replica follower in its own p-well, wide so that it drops about 150 mV less than the pixel's
-xrep vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
-xrsk rep vsink rse vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrepa vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepb vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepc vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepd vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepe vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepf vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepg vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreph vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepi vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepj vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepk vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepl vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepm vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepn vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepo vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepp vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepq vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrepr vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreps vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrept vdda out rep rep sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrsk rep vsink rse vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrse rse en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * inverting input selector
@@ -92,10 +150,10 @@ xtsp sense fb_sen_b inn vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0
 xpre sense pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * disable clamps
-xcbn ibn en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcbp ibp en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcgp gp en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcgn gn en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcap vpab en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcan vnab en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcbn ibn en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcbp ibp en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcgp gp en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcgn gn en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap vpab en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcan vnab en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends column_amp
