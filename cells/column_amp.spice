@@ -29,11 +29,16 @@ xm3b b2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8.5 ad=0.58 as=0.58 pd=4.58
 xm4a b1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4b b1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* folding sources, 1.5 uA, two 6/20 in series for a gm a third of the old 6/10 at 4 times the area
-xm5a a1 ibp a1s vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm5b a1s ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm6a a2 ibp a2s vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm6b a2s ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* folding sources, 1.5 uA, each two parallel stacks of two 3/20: a gm a third of a 6/10 at four
+* times its area
+xm5a1 a1 ibp a1s1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5b1 a1s1 ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5a2 a1 ibp a1s2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm5b2 a1s2 ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm6a1 a2 ibp a2s1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm6b1 a2s1 ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm6a2 a2 ibp a2s2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm6b2 a2s2 ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm7 xl_p vcp a1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm8 gp vcp a2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -44,13 +49,18 @@ xm15 gn vpab gp vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xm16 gp vnab gn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * summing mirror with cascodes
-* two 4.5/20 in series a side: overdrive about 0.45 V, as far as gn leaves room for the cascode
+* each side two parallel stacks of two 2.25/20: overdrive about 0.45 V, as far as gn leaves room
+* for the cascode
 xm11 xl_n vcn b1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12 gn vcn b2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm9a b1 xl_n b1s vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xm9b b1s xl_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xm10a b2 xl_n b2s vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xm10b b2s xl_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xm9a1 b1 xl_n b1s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=20 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm9b1 b1s1 xl_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=20 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm9a2 b1 xl_n b1s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=20 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm9b2 b1s2 xl_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=20 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm10a1 b2 xl_n b2s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=20 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm10b1 b2s1 xl_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=20 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm10a2 b2 xl_n b2s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=20 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+xm10b2 b2s2 xl_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.25 l=20 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 
 * class-ab bias stacks, 0.5 uA, output devices at four times this
 xrp1 rp rp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
