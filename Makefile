@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 BUILD := build
 
-.PHONY: all test-logic clean
+.PHONY: all layout test-logic clean
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice
 
@@ -21,6 +21,18 @@ $(BUILD)/sc_hd.spice: | $(BUILD)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" || { echo "no sky130_fd_sc_hd spice under $(PDK_ROOT)" >&2; exit 1; }
 	printf '.include %s\n' "$(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@
+
+layout: $(BUILD)/gds/column_amp.gds
+
+# magic leaves its cells in a folder of their own; the gds is removed first so that a failed script
+# leaves none behind
+$(BUILD)/gds/column_amp.gds: layout/column_amp.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	rm -f $@
+	mkdir -p $(BUILD)/mag/column_amp $(BUILD)/gds
+	cd $(BUILD)/mag/column_amp && GDS_DIR=$(abspath $(BUILD)/gds) magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath layout/column_amp.tcl) < /dev/null > magic.log 2>&1
+	@test -s $@ || { echo "layout/column_amp.tcl wrote no gds, see $(BUILD)/mag/column_amp/magic.log" >&2; exit 1; }
 
 $(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv | $(BUILD)
 	$(IVERILOG) -g2012 -s sequencer_tb -o $@ $^
