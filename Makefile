@@ -28,7 +28,7 @@ layout: $(BUILD)/gds/column_amp.gds
 # leaves none behind
 $(BUILD)/gds/column_amp.gds: layout/column_amp.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	rm -f $@
+	rm -rf $@ $(BUILD)/mag/column_amp
 	mkdir -p $(BUILD)/mag/column_amp $(BUILD)/gds
 	cd $(BUILD)/mag/column_amp && GDS_DIR=$(abspath $(BUILD)/gds) magic -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath layout/column_amp.tcl) < /dev/null > magic.log 2>&1

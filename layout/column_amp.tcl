@@ -6,6 +6,8 @@
 
 drc off
 snap internal
+# cells left by an earlier run would be read back instead of drawn
+foreach file [glob -nocomplain column_amp*.mag] {file delete $file}
 set gdsdir [expr {[info exists env(GDS_DIR)] ? $env(GDS_DIR) : "."}]
 
 # internal units are 5 nm
@@ -111,8 +113,8 @@ proc cell_bbox {cell} {
 }
 
 # one transistor group: nf fingers from the generator, its own cell and guard ring
-# strips: nets of the nf+1 diffusion strips, left to right; gates: net of each finger, or "tie" for a
-# dummy gate tied to the guard ring; body: the guard ring's net
+# strips: nets of the nf+1 diffusion strips, left to right; gates: net of each finger; body: the guard
+# ring's net. A dummy has its gate and both strips on one net, which lvs drops
 proc mos {name type w l nf strips gates body} {
     global devices
     set cell column_amp_$name
@@ -177,9 +179,9 @@ proc mos_drops {name row} {
     set d [dict get $devices $name]
     lassign [dict get $d origin] ox oy
     if {$row eq "top"} {
-        set near_ring ring_bottom; set far_ring ring_top; set far_pads top_pads; set sign 1
+        set near_ring ring_bottom; set far_pads top_pads
     } else {
-        set near_ring ring_top; set far_ring ring_bottom; set far_pads bottom_pads; set sign -1
+        set near_ring ring_top; set far_pads bottom_pads
     }
 
     # diffusion strips, via at the channel end of each
@@ -200,23 +202,14 @@ proc mos_drops {name row} {
         set net [lindex $gates $k]
         set end $k
         while {$end + 1 < $nf && [lindex $gates [expr {$end + 1}]] eq $net} {incr end}
-        if {$net eq "tie"} {
-            set ring [dict get $d $far_ring]
-            for {set j $k} {$j <= $end} {incr j} {
-                lassign [lindex $pads $j] x1 y1 x2 y2
-                rect metal1 [expr {$ox + $x1}] [expr {$oy + min($y1, [lindex $ring 1])}] \
-                            [expr {$ox + $x2}] [expr {$oy + max($y2, [lindex $ring 3])}]
-            }
-        } else {
-            lassign [lindex $pads $k] x1 y1 x2 y2
-            lassign [lindex $pads $end] - - x4 -
-            rect metal1 [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x4}] [expr {$oy + $y2}]
-            lassign [lindex $pads [expr {($k + $end) / 2}]] x1 y1 x2 y2
-            set x [expr {$ox + ($x1 + $x2) / 2}]
-            set y [expr {$oy + ($y1 + $y2) / 2}]
-            via1 $x $y
-            lappend drops [list $x $y $net $row]
-        }
+        lassign [lindex $pads $k] x1 y1 x2 y2
+        lassign [lindex $pads $end] - - x4 -
+        rect metal1 [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x4}] [expr {$oy + $y2}]
+        lassign [lindex $pads [expr {($k + $end) / 2}]] x1 y1 x2 y2
+        set x [expr {$ox + ($x1 + $x2) / 2}]
+        set y [expr {$oy + ($y1 + $y2) / 2}]
+        via1 $x $y
+        lappend drops [list $x $y $net $row]
         set k [expr {$end + 1}]
     }
 
@@ -228,108 +221,267 @@ proc mos_drops {name row} {
     lappend drops [list $x $y [dict get $d body] $row]
 }
 
-# tracks: one a net in each half of the channel that the net reaches, in order of first use
+# tracks: one a net in each half of the channel that the net reaches
 proc track_y {net row} {
-    global tracks channel_top channel_bottom
+    global tracks channel_top channel_bottom pitch
     set list [dict get $tracks $row]
     set index [lsearch -exact $list $net]
     if {$index < 0} {error "no $row track for $net"}
     if {$row eq "top"} {
-        return [expr {$channel_top - [u 1.0] - $index * [u 0.7]}]
+        return [expr {$channel_top - [u 1.0] - $index * $pitch}]
     }
-    return [expr {$channel_bottom + [u 1.0] + $index * [u 0.7]}]
+    return [expr {$channel_bottom + [u 1.0] + $index * $pitch}]
 }
 
 proc draw_drops {} {
-    global drops
+    global drops tracks
     foreach drop $drops {
         lassign $drop x y net row kind
-        if {$kind eq "strap"} continue
+        if {$kind eq "strap" || [lsearch -exact [dict get $tracks $row] $net] < 0} continue
         set ty [track_y $net $row]
         rect metal2 [expr {$x - 20}] $y [expr {$x + 20}] $ty
         via2 $x $ty
     }
 }
 
+
+# a net on both halves crosses the channel on a metal2 spine at the free place nearest the middle of
+# its drops, clear of every drop and every other spine
+proc place_spines {} {
+    global tracks drops spines
+    set spines [dict create]
+    foreach net [dict get $tracks top] {
+        if {[lsearch -exact [dict get $tracks bottom] $net] < 0} continue
+        set xs {}
+        foreach drop $drops {
+            lassign $drop x y n r kind
+            if {$n eq $net && $kind ne "strap"} {lappend xs $x}
+        }
+        set xs [lsort -integer $xs]
+        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+        for {set step 0} {$step < 100000} {incr step 10} {
+            foreach x [list [expr {$middle + $step}] [expr {$middle - $step}]] {
+                set clear 1
+                foreach drop $drops {
+                    lassign $drop dx dy n r kind
+                    if {$kind ne "strap" && abs($dx - $x) < [u 0.5]} {set clear 0; break}
+                }
+                dict for {other ox} $spines {
+                    if {abs($ox - $x) < [u 0.6]} {set clear 0}
+                }
+                if {$clear} break
+            }
+            if {$clear} break
+        }
+        dict set spines $net $x
+        set y1 [track_y $net top]
+        set y2 [track_y $net bottom]
+        rect metal2 [expr {$x - 20}] $y2 [expr {$x + 20}] $y1
+        via2 $x $y1
+        via2 $x $y2
+    }
+}
+
+# a track runs between its outermost drops and its spine, so that no node carries more wire than it needs
+proc draw_tracks {} {
+    global tracks drops spines ends
+    set ends [dict create]
+    foreach row {top bottom} {
+        foreach net [dict get $tracks $row] {
+            set xs {}
+            foreach drop $drops {
+                lassign $drop x y n r
+                if {$n eq $net && $r eq $row} {lappend xs $x}
+            }
+            if {[dict exists $spines $net]} {lappend xs [dict get $spines $net]}
+            if {$xs eq ""} continue
+            set y [track_y $net $row]
+            set xmin [expr {[tcl::mathfunc::min {*}$xs] - 38}]
+            set xmax [expr {max([tcl::mathfunc::max {*}$xs] + 38, $xmin + [u 0.7])}]
+            rect metal3 $xmin [expr {$y - 38}] $xmax [expr {$y + 38}]
+            if {![dict exists $ends $net]} {dict set ends $net [list $xmin $y]}
+        }
+    }
+}
+
+proc port_labels {ports} {
+    global ends
+    set index 1
+    foreach net $ports {
+        lassign [dict get $ends $net] x y
+        box values $x [expr {$y - 38}] [expr {$x + 76}] [expr {$y + 38}]
+        label $net c metal3
+        port make $index
+        incr index
+    }
+}
+
+# nulling resistors and miller capacitors below the lower row: out, resistor, cz, capacitor's bottom
+# plate, top plate on gp or gn; metal4 straps reach the upper half of the channel over the lower row
+proc rc_row {x_start y_top} {
+    global drops
+    load column_amp_rz
+    set p [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] {w 0.69 l 200 guard 0}]
+    sky130::sky130_fd_pr__res_high_po_0p69_draw $p
+    save column_amp_rz
+    load column_amp_cc
+    set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 30 l 30}]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+    save column_amp_cc
+    set ends [lsort -integer -index 1 [pieces column_amp_rz {metal1 viali}]]
+    lassign [cell_bbox column_amp_rz] rx1 ry1 rx2 ry2
+    lassign [cell_bbox column_amp_cc] cx1 cy1 cx2 cy2
+    set top_plate [lindex [lsort -integer -decreasing -index 4 [lmap p [pieces column_amp_cc metal4] {
+        list {*}$p [expr {([lindex $p 2] - [lindex $p 0]) * ([lindex $p 3] - [lindex $p 1])}]}]] 0]
+
+    load column_amp
+    set y [expr {$y_top - $cy2}]
+    set length [expr {$ry2 - $ry1}]
+    foreach pair {{gp 0} {gn 1}} {
+        lassign $pair plate_net index
+        # the resistor lies along x, the cell's y becoming x and its x becoming -y; the second resistor
+        # runs 4 um below the first and its capacitor sits to the right of the first capacitor
+        set ry [expr {$y - $index * [u 4.0]}]
+        set rox [expr {$x_start - $ry1}]
+        box $rox $ry $rox $ry
+        getcell column_amp_rz 90 child 0 0
+        set points {}
+        foreach end $ends {
+            lassign $end x1 y1 x2 y2
+            lappend points [list [expr {$rox + ($y1 + $y2) / 2}] [expr {$ry - ($x1 + $x2) / 2}]]
+        }
+        lassign [lindex $points 0] ex ey
+        via1 $ex $ey
+        via2 $ex $ey
+        via3 $ex $ey
+        rect metal3 [expr {$ex - 50}] [expr {$ey - 50}] [expr {$ex + 50}] [expr {$ey + 50}]
+        lappend drops [list $ex $ey out top strap]
+
+        # far end to the capacitor's bottom plate, under the first capacitor on metal2 for the second
+        set cox [expr {$x_start + $length + [u 3.0] + $index * [u 35.0] - $cx1}]
+        set plate [expr {$cox + $cx1}]
+        lassign [lindex $points 1] fx fy
+        via1 $fx $fy
+        set jx [expr {$index == 0 ? $fx : $plate - [u 0.6]}]
+        rect metal2 [expr {$fx - 30}] [expr {$fy - 30}] [expr {$jx + 30}] [expr {$fy + 30}]
+        via2 $jx $fy
+        rect metal3 [expr {$jx - 34}] [expr {$fy - 50}] [expr {$plate + 40}] [expr {$fy + 50}]
+        box $cox $y $cox $y
+        getcell column_amp_cc child 0 0
+
+        # top plate strap from the middle of its upper edge
+        lassign $top_plate px1 py1 px2 py2
+        lappend drops [list [expr {$cox + ($px1 + $px2) / 2}] [expr {$y + $py2 - 60}] $plate_net top strap]
+    }
+}
+
+proc draw_straps {} {
+    global drops
+    foreach drop $drops {
+        lassign $drop x y net row kind
+        if {$kind ne "strap"} continue
+        set ty [track_y $net $row]
+        rect metal4 [expr {$x - 60}] $y [expr {$x + 60}] $ty
+        via3 $x $ty
+    }
+}
+
 # devices
+set ports {inp sense out fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b ibn ibp vsink vdda vss}
 set devices [dict create]
 set drops {}
 
-# row above the channel: the signal path
+# row above the channel: the signal path, input pairs in the middle
 set top_row {
-    {pair_p p 2 8.5 6 {b2 b2 tp b1 tp b2 b2} {b2 inp inn inn inp b2} tp}
-    {pair_n n 1 7.5 6 {a2 a2 tn a1 tn a2 a2} {a2 inp inn inn inp a2} vss}
     {fold p 3 20 8 {a1 a1s1 vdda a2s1 a2 a2s2 vdda a1s2 a1} {ibp ibp ibp ibp ibp ibp ibp ibp} vdda}
-    {mirror n 2.25 20 8 {b1 b1s1 vss b2s1 b2 b2s2 vss b1s2 b1} {xl_n xl_n xl_n xl_n xl_n xl_n xl_n xl_n} vss}
     {casc_7 p 4 1 1 {xl_p a1} {vcp} vdda}
     {casc_8 p 4 1 1 {gp a2} {vcp} vdda}
+    {boost_down_po p 4 2 4 {vdda a2 vdda a2 vdda} {pd pd pd pd} vdda}
+    {pair_n n 1 7.5 6 {a2 a2 tn a1 tn a2 a2} {a2 inp inn inn inp a2} vss}
+    {pair_p p 2 8.5 6 {b2 b2 tp b1 tp b2 b2} {b2 inp inn inn inp b2} tp}
+    {boost_up_o n 6.5 2 4 {vss b2 vss b2 vss} {du du du du} vss}
+    {casc_11 n 4 2 1 {xl_n b1} {vcn} vss}
+    {casc_12 n 4 2 1 {gn b2} {vcn} vss}
+    {mirror n 2.25 20 8 {b1 b1s1 vss b2s1 b2 b2s2 vss b1s2 b1} {xl_n xl_n xl_n xl_n xl_n xl_n xl_n xl_n} vss}
     {ab_13 p 2 1 1 {xl_n xl_p} {vpab} vdda}
     {ab_15 p 2 1 1 {gn gp} {vpab} vdda}
     {ab_14 n 1 1 1 {xl_p xl_n} {vnab} vss}
     {ab_16 n 1 1 1 {gp gn} {vnab} vss}
-    {casc_11 n 4 2 1 {xl_n b1} {vcn} vss}
-    {casc_12 n 4 2 1 {gn b2} {vcn} vss}
     {out_p p 6 1 4 {vdda out vdda out vdda} {gp gp gp gp} vdda}
     {out_n n 4 1 2 {vss out vss} {gn gn} vss}
+    {clamp_gp p 0.42 0.5 1 {gp vdda} {en} vdda}
+    {clamp_gn n 0.42 0.5 1 {gn vss} {en_b} vss}
 }
 
-# row below the channel: bias, slew boost, selector and clamps
+# row below the channel: bias at the left, the slew boost and the input selector under the pairs
 set bottom_row {
-    {bias_p p 2 20 2 {ibp vdda tp} {ibp ibp} vdda}
     {bias_cn p 1 20 2 {vcn vdda vnab} {ibp ibp} vdda}
-    {bias_boost_p p 0.5 20 2 {bu vdda bd} {ibp ibp} vdda}
     {bias_cp_d p 0.42 20 1 {vcp vdda} {vcp} vdda}
-    {bias_n n 2 10 2 {ibn vss tn} {ibn ibn} vss}
     {bias_cp n 1 10 2 {vcp vss vpab} {ibn ibn} vss}
-    {bias_boost_n n 0.5 20 2 {du vss dd} {ibn ibn} vss}
     {bias_cn_d n 0.42 20 1 {vcn vss} {vcn} vss}
     {ab_rp1 p 6 1 1 {rp vdda} {rp} vdda}
     {ab_rp2 p 2 1 1 {vpab rp} {vpab} vdda}
     {ab_rn1 n 2 1 1 {rn vss} {rn} vss}
     {ab_rn2 n 1 1 1 {vnab rn} {vnab} vss}
+    {clamp_n n 0.42 0.5 2 {vnab vss ibn} {en_b en_b} vss}
+    {clamp_p p 0.42 0.5 2 {vpab vdda ibp} {en en} vdda}
+    {align pair_n}
+    {bias_n n 2 10 2 {ibn vss tn} {ibn ibn} vss}
+    {bias_p p 2 20 2 {ibp vdda tp} {ibp ibp} vdda}
     {boost_up p 1 2 9 {du bu vss bu vss bu vss bu vss bu} {inn inp inp inp inp inp inp inp inp} bu}
+    {bias_boost_p p 0.5 20 2 {bu vdda bd} {ibp ibp} vdda}
     {boost_down p 1 2 9 {dd bd vss bd vss bd vss bd vss bd} {inp inn inn inn inn inn inn inn inn} bd}
+    {bias_boost_n n 0.5 20 2 {du vss dd} {ibn ibn} vss}
     {boost_up_d n 1 2 1 {du vss} {du} vss}
-    {boost_up_o n 5 2 4 {vss b2 vss b2 vss} {du du du du} vss}
     {boost_down_d n 1 2 1 {dd vss} {dd} vss}
     {boost_down_o n 4 2 1 {pd vss} {dd} vss}
     {boost_down_pd p 2 2 1 {pd vdda} {pd} vdda}
-    {boost_down_po p 4 2 4 {vdda a2 vdda a2 vdda} {pd pd pd pd} vdda}
     {select_n n 1 0.5 3 {rep inn sense vss} {fb_rep fb_sen pre} vss}
     {select_p p 2 0.5 2 {rep inn sense} {fb_rep_b fb_sen_b} vdda}
-    {clamp_n n 0.42 0.5 2 {vnab vss ibn} {en_b en_b} vss}
-    {clamp_gn n 0.42 0.5 1 {gn vss} {en_b} vss}
-    {clamp_p p 0.42 0.5 2 {vpab vdda ibp} {en en} vdda}
-    {clamp_gp p 0.42 0.5 1 {gp vdda} {en} vdda}
     {replica_sink n 0.42 4 1 {rep rse} {vsink} vss}
     {replica_enable n 1 0.5 1 {rse vss} {en} vss}
 }
 
 foreach spec [concat $top_row $bottom_row] {
-    mos {*}$spec
+    if {[lindex $spec 0] ne "align"} {mos {*}$spec}
 }
 
-# nets of each row, in order of first use
-proc row_nets {specs} {
-    set nets {}
+# nets of each half; in the upper half the inputs and the output-stage gates lie between quiet tracks.
+# A net with a single terminal in the whole block (the middle of a stack) needs no track
+proc terminal_count {specs net} {
+    set count 0
     foreach spec $specs {
-        foreach net [concat [lindex $spec 5] [lindex $spec 6] [lindex $spec 7]] {
-            if {$net ne "tie" && [lsearch -exact $nets $net] < 0} {lappend nets $net}
+        foreach other [concat [lindex $spec 5] [lindex $spec 6] [lindex $spec 7]] {
+            if {$other eq $net} {incr count}
         }
     }
-    return $nets
+    return $count
 }
-set top_nets [row_nets $top_row]
+proc row_nets {specs {order {}}} {
+    global top_row bottom_row ports
+    set nets {}
+    foreach net $order {lappend nets $net}
+    foreach spec $specs {
+        foreach net [concat [lindex $spec 5] [lindex $spec 6] [lindex $spec 7]] {
+            if {$net ne "" && [lsearch -exact $nets $net] < 0} {lappend nets $net}
+        }
+    }
+    return [lmap net $nets {expr {[terminal_count [concat $top_row $bottom_row] $net] > 1 ||
+                                  [lsearch -exact $ports $net] >= 0 ? $net : [continue]}}]
+}
+set top_nets [row_nets $top_row {tp inp vdda inn tn a1 ibp a2 vss b1 vcn b2 xl_p vcp xl_n vpab gp en gn en_b
+    vnab out du pd}]
 set bottom_nets [row_nets $bottom_row]
-# the replica, the nulling resistors and the miller capacitors reach the lower half too
-foreach net {vdda rep out gp gn} {
+# the replica's group reaches the lower half too
+foreach net {vdda rep out} {
     if {[lsearch -exact $bottom_nets $net] < 0} {lappend bottom_nets $net}
 }
 set tracks [dict create top $top_nets bottom $bottom_nets]
 
+set pitch [u 0.8]
 set channel_top 0
-set upper_last [expr {$channel_top - [u 1.0] - ([llength $top_nets] - 1) * [u 0.7]}]
-set channel_bottom [expr {$upper_last - [u 1.7] - ([llength $bottom_nets] - 1) * [u 0.7]}]
+set upper_last [expr {$channel_top - [u 1.0] - ([llength $top_nets] - 1) * $pitch}]
+set channel_bottom [expr {$upper_last - [u 1.8] - ([llength $bottom_nets] - 1) * $pitch}]
 
 # rows, 3 um apart so that the n-wells of neighbours keep 2 um
 load column_amp
@@ -339,6 +491,7 @@ foreach spec $top_row {
     set name [lindex $spec 0]
     lassign [dict get $devices $name bbox] x1 y1 x2 y2
     place $name [expr {$x - $x1}] [expr {$channel_top + [u 1.0] - $y1}]
+    dict set devices $name left $x
     mos_drops $name top
     set x [expr {$x + $x2 - $x1 + $gap}]
 }
@@ -347,13 +500,16 @@ set top_end $x
 set x 0
 foreach spec $bottom_row {
     set name [lindex $spec 0]
+    if {$name eq "align"} {
+        set x [expr {max($x, [dict get $devices [lindex $spec 1] left])}]
+        continue
+    }
     lassign [dict get $devices $name bbox] x1 y1 x2 y2
     place $name [expr {$x - $x1}] [expr {$channel_bottom - [u 1.0] - $y2}]
     mos_drops $name bottom
     set x [expr {$x + $x2 - $x1 + $gap}]
 }
 set bottom_end $x
-
 # the replica follower in its own p-well: a deep n-well under the group, its n-well ring on vdda
 proc replica {x_left} {
     global devices channel_bottom drops
@@ -382,115 +538,8 @@ proc replica {x_left} {
     return [expr {$dx2 + [u 0.55] + [u 5.0]}]
 }
 
-proc draw_tracks {x_left} {
-    global tracks drops
-    foreach row {top bottom} {
-        foreach net [dict get $tracks $row] {
-            set xmax $x_left
-            foreach drop $drops {
-                lassign $drop x y n r
-                if {$n eq $net && $r eq $row} {set xmax [expr {max($xmax, $x + 38)}]}
-            }
-            set y [track_y $net $row]
-            rect metal3 $x_left [expr {$y - 38}] $xmax [expr {$y + 38}]
-        }
-    }
-}
-
-# nets on both halves meet on metal2 verticals at the left end
-proc draw_spine {x_start} {
-    global tracks
-    set x $x_start
-    foreach net [dict get $tracks top] {
-        if {[lsearch -exact [dict get $tracks bottom] $net] < 0} continue
-        set y1 [track_y $net top]
-        set y2 [track_y $net bottom]
-        rect metal2 [expr {$x - 20}] $y2 [expr {$x + 20}] $y1
-        via2 $x $y1
-        via2 $x $y2
-        set x [expr {$x - [u 0.6]}]
-    }
-    return $x
-}
-
-proc port_labels {x_left ports} {
-    global tracks
-    set index 1
-    foreach net $ports {
-        set row [expr {[lsearch -exact [dict get $tracks top] $net] >= 0 ? "top" : "bottom"}]
-        set y [track_y $net $row]
-        box $x_left [expr {$y - 38}] [expr {$x_left + 76}] [expr {$y + 38}]
-        label $net FreeSans 0.3 0 0 0 c metal3
-        port make $index
-        incr index
-    }
-}
-
-# nulling resistors and miller capacitors below the lower row: out, resistor, cz, capacitor's bottom
-# plate, top plate on gp or gn; metal4 straps reach the lower half of the channel over the lower row
-proc rc_row {y_top} {
-    global drops
-    load column_amp_rz
-    set p [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] {w 0.69 l 200 guard 0}]
-    sky130::sky130_fd_pr__res_high_po_0p69_draw $p
-    save column_amp_rz
-    load column_amp_cc
-    set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 30 l 30}]
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
-    save column_amp_cc
-    set ends [lsort -integer -index 1 [pieces column_amp_rz {metal1 viali}]]
-    lassign [cell_bbox column_amp_rz] rx1 ry1 rx2 ry2
-    lassign [cell_bbox column_amp_cc] cx1 cy1 cx2 cy2
-    set top_plate [lindex [lsort -integer -decreasing -index 4 [lmap p [pieces column_amp_cc metal4] {
-        list {*}$p [expr {([lindex $p 2] - [lindex $p 0]) * ([lindex $p 3] - [lindex $p 1])}]}]] 0]
-
-    load column_amp
-    set y [expr {$y_top - $cy2}]
-    set x 0
-    foreach pair {{rz1 cc1 gp} {rz2 cc2 gn}} {
-        lassign $pair rname cname plate_net
-        # the resistor lies along x: the cell's y becomes x, its x becomes -y
-        set rox [expr {$x - $ry1}]
-        box $rox $y $rox $y
-        getcell column_amp_rz 90 child 0 0
-        set names {}
-        foreach end $ends {
-            lassign $end x1 y1 x2 y2
-            lappend names [list [expr {$rox + ($y1 + $y2) / 2}] [expr {$y - ($x1 + $x2) / 2}]]
-        }
-        lassign [lindex $names 0] ex ey
-        via1 $ex $ey
-        via2 $ex $ey
-        via3 $ex $ey
-        rect metal3 [expr {$ex - 50}] [expr {$ey - 50}] [expr {$ex + 50}] [expr {$ey + 50}]
-        lappend drops [list $ex $ey out bottom strap]
-
-        # far end to the capacitor's bottom plate on metal3
-        lassign [lindex $names 1] fx fy
-        set cox [expr {$rox + $ry2 + [u 3.0] - $cx1}]
-        via1 $fx $fy
-        via2 $fx $fy
-        rect metal3 [expr {$fx - 34}] [expr {$fy - 50}] [expr {$cox + $cx1 + 40}] [expr {$fy + 50}]
-        box $cox $y $cox $y
-        getcell column_amp_cc child 0 0
-
-        # top plate strap from the middle of its upper edge
-        lassign $top_plate px1 py1 px2 py2
-        lappend drops [list [expr {$cox + ($px1 + $px2) / 2}] [expr {$y + $py2 - 60}] $plate_net bottom strap]
-        set x [expr {$cox + $cx2 + [u 6.0]}]
-    }
-}
-
-proc draw_straps {} {
-    global drops
-    foreach drop $drops {
-        lassign $drop x y net row kind
-        if {$kind ne "strap"} continue
-        set ty [track_y $net $row]
-        rect metal4 [expr {$x - 60}] $y [expr {$x + 60}] $ty
-        via3 $x $ty
-    }
-}
+# a track runs between its outermost drops, and on to the left end for a net that the spine joins
+# or a port, so that slow nodes carry no more wire than they need
 
 # main
 set x_end [replica [expr {$bottom_end - $gap}]]
@@ -500,14 +549,15 @@ foreach name [dict keys $devices] {
     lassign [dict get $devices $name bbox] x1 y1 x2 y2
     set lowest [expr {min($lowest, $oy + $y1)}]
 }
-rc_row [expr {$lowest - [u 6.0]}]
+# the capacitors under the output stage, the resistors to their left
+rc_row [expr {max(0, $top_end - [u 280.0])}] [expr {$lowest - [u 6.0]}]
 
 load column_amp
 draw_drops
 draw_straps
-set x_left [expr {[draw_spine [u -1.5]] - [u 1.0]}]
-draw_tracks $x_left
-port_labels $x_left {inp sense out fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b ibn ibp vsink vdda vss}
+place_spines
+draw_tracks
+port_labels $ports
 
 save column_amp
 gds write $gdsdir/column_amp.gds
