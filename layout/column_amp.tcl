@@ -397,8 +397,8 @@ set top_row {
     {casc_7 p 4 1 1 {xl_p a1} {vcp} vdda}
     {casc_8 p 4 1 1 {gp a2} {vcp} vdda}
     {boost_down_po p 4 2 4 {vdda a2 vdda a2 vdda} {pd pd pd pd} vdda}
-    {pair_n n 1 7.5 6 {a2 a2 tn a1 tn a2 a2} {a2 inp inn inn inp a2} vss}
-    {pair_p p 2 8.5 6 {b2 b2 tp b1 tp b2 b2} {b2 inp inn inn inp b2} tp}
+    {pair_n n 1 7.5 6 {a1 a1 tn a2 tn a1 a1} {a1 inn inp inp inn a1} vss}
+    {pair_p p 2 8.5 6 {b1 b1 tp b2 tp b1 b1} {b1 inn inp inp inn b1} tp}
     {boost_up_o n 6.5 2 4 {vss b2 vss b2 vss} {du du du du} vss}
     {casc_11 n 4 2 1 {xl_n b1} {vcn} vss}
     {casc_12 n 4 2 1 {gn b2} {vcn} vss}
@@ -469,9 +469,9 @@ proc row_nets {specs {order {}}} {
     return [lmap net $nets {expr {[terminal_count [concat $top_row $bottom_row] $net] > 1 ||
                                   [lsearch -exact $ports $net] >= 0 ? $net : [continue]}}]
 }
-set top_nets [row_nets $top_row {tp inp vdda inn tn a1 ibp a2 vss b1 vcn b2 xl_p vcp xl_n vpab gp en gn en_b
+set top_nets [row_nets $top_row {vdda tp inp inn tn a1 ibp a2 vss b1 vcn b2 xl_p vcp xl_n vpab gp en gn en_b
     vnab out du pd}]
-set bottom_nets [row_nets $bottom_row]
+set bottom_nets [row_nets $bottom_row {vss du bu inp inn bd dd}]
 # the replica's group reaches the lower half too
 foreach net {vdda rep out} {
     if {[lsearch -exact $bottom_nets $net] < 0} {lappend bottom_nets $net}
