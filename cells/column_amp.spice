@@ -22,15 +22,15 @@ xm2a a1 inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=7.5 ad=0.29 as=0.29 pd=2.5
 xm2b a1 inn tn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=7.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos input pair, 34 um2 a side in two halves, body on the common source
-* w/l near 0.5 for twice the gm of a 2/16 device at the same gate area, which the dac's trim assumes
+* w/l near 0.5 for gm against the folding sources; the gate area is what the dac's trim assumes
 xtp tp ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3a b2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3b b2 inp tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4a b1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4b b1 inn tp tp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* folding sources, 1.5 uA, each two parallel stacks of two 3/20: a gm a third of a 6/10 at four
-* times its area
+* folding sources, 1.5 uA, each two parallel stacks of two 3/20 at 0.6 V overdrive, so that their
+* mismatch adds less than half as much at the input as the pair's own
 xm5a1 a1 ibp a1s1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm5b1 a1s1 ibp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm5a2 a1 ibp a1s2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -49,7 +49,7 @@ xm15 gn vpab gp vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xm16 gp vnab gn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * summing mirror with cascodes
-* each side two parallel stacks of two 2.25/20: overdrive about 0.45 V, as far as gn leaves room
+* each side two parallel stacks of two 2.25/20 at about 0.45 V overdrive, as far as gn leaves room
 * for the cascode
 xm11 xl_n vcn b1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12 gn vcn b2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
