@@ -26,13 +26,23 @@ $(BUILD)/sc_hd.spice: | $(BUILD)
 MAGIC ?= magic
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/gds/pixel.gds
+layout: $(BUILD)/gds/pixel.gds $(BUILD)/gds/column_amp.gds
 
 # the script writes the pixel and its 2 x 2 tile at pitch (pixel_tile.gds)
 $(BUILD)/gds/pixel.gds: layout/pixel.tcl
 	@test -f "$(MAGIC_RC)" || { echo "no sky130A magicrc under PDK_ROOT" >&2; exit 1; }
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
 	@test -f $@ && test -f $(BUILD)/gds/pixel_tile.gds
+
+# magic leaves its cells in a folder of their own; the gds is removed first so that a failed script
+# leaves none behind
+$(BUILD)/gds/column_amp.gds: layout/column_amp.tcl
+	@test -f "$(MAGIC_RC)" || { echo "no sky130A magicrc under PDK_ROOT" >&2; exit 1; }
+	rm -rf $@ $(BUILD)/mag/column_amp
+	mkdir -p $(BUILD)/mag/column_amp $(BUILD)/gds
+	cd $(BUILD)/mag/column_amp && GDS_DIR=$(abspath $(BUILD)/gds) $(MAGIC) -dnull -noconsole \
+		-rcfile $(MAGIC_RC) $(abspath layout/column_amp.tcl) < /dev/null > magic.log 2>&1
+	@test -s $@ || { echo "layout/column_amp.tcl wrote no gds, see $(BUILD)/mag/column_amp/magic.log" >&2; exit 1; }
 
 $(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv | $(BUILD)
 	$(IVERILOG) -g2012 -s sequencer_tb -o $@ $^
