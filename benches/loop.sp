@@ -1,6 +1,6 @@
 column loop gain with the live pixel in program, and the preset loop through the replica, lowest, middle and highest codes
 .include benches/column.spice
-.param vin=1.9 sink_current=0.45u preset_open=0 preset_shift=0.7
+.param vin=1.9 sink_current=0.4u preset_open=0 preset_shift=0.7
 
 * supplies
 vdda vdda 0 {vdd}
@@ -26,7 +26,7 @@ vrdb rd_b 0 0
 vrd_preset rd_preset 0 0
 vrdb_preset rd_b_preset 0 {vdd}
 
-* program: sense loop closed, the live row's sink on at the row slice's 0.45 uA
+* program: sense loop closed, the live row's sink gate from a 0.4 uA diode, as the row slice biases it
 iibn vdda ibn 1u
 iibp ibp 0 1u
 isink vdda vsink 0.5u
@@ -84,14 +84,14 @@ foreach level 0.95 1.9 2.85
   alterparam preset_open = 0
 
   * follower gm from two sink currents, vgs at the nominal one
-  alterparam sink_current = 0.495u
+  alterparam sink_current = 0.44u
   reset
   op
   let vgs = v(xcol.xpixel.c1) - v(xcol.xpixel.fs)
   set vgs_raised = "$&vgs"
   let drain = v.xcol.vfollow#branch
   set drain_raised = "$&drain"
-  alterparam sink_current = 0.45u
+  alterparam sink_current = 0.4u
   reset
   op
   let vgs = v(xcol.xpixel.c1) - v(xcol.xpixel.fs)

@@ -115,9 +115,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(sel0) v(sel0_b) v(sel3) v(sel3_b) v(b0) v(b0_b) v(b2) v(b2_b) v(rst) v(rst_b) v(fb_rep) v(fb_rep_b) v(fb_sen) v(fb_sen_b) v(pre) v(en) v(en_b) v(wr) v(wr_b) v(rd) v(rd_b) v(xf) v(xf_b) v(nsink) v(nsink_g) v(vsink) v(sel0_l) v(sel3_l) v(b0_l) v(b2_l) v(rst_l) v(fbrep_l) v(fbsen_l) v(pre_l) v(wr_l) v(rd_l) v(xf_l) v(sink_l) v(enable)
+save v(sel0) v(sel0_b) v(sel3) v(sel3_b) v(b0) v(b0_b) v(b2) v(b2_b) v(rst) v(rst_b) v(fb_rep) v(fb_rep_b) v(fb_sen) v(fb_sen_b) v(pre) v(en) v(en_b) v(wr) v(wr_b) v(rd) v(rd_b) v(xf) v(xf_b) v(nsink) v(nsink_g) v(vsink) v(xdut.vsink_row) v(sel0_l) v(sel3_l) v(b0_l) v(b2_l) v(rst_l) v(fbrep_l) v(fbsen_l) v(pre_l) v(wr_l) v(rd_l) v(xf_l) v(sink_l) v(enable)
 save i(vvdda) i(vvddp) i(vvddl) i(vmibn) i(vmibp)
 tran 1n 20u
-wrdata shifters.dat v(sel0) v(sel0_b) v(sel3) v(sel3_b) v(b0) v(b0_b) v(b2) v(b2_b) v(rst) v(rst_b) v(fb_rep) v(fb_rep_b) v(fb_sen) v(fb_sen_b) v(pre) v(en) v(en_b) v(wr) v(wr_b) v(rd) v(rd_b) v(xf) v(xf_b) v(nsink) v(nsink_g) v(vsink) v(sel0_l) v(sel3_l) v(b0_l) v(b2_l) v(rst_l) v(fbrep_l) v(fbsen_l) v(pre_l) v(wr_l) v(rd_l) v(xf_l) v(sink_l) v(enable) i(vvdda) i(vvddp) i(vvddl) i(vmibn) i(vmibp)
+wrdata shifters.dat v(sel0) v(sel0_b) v(sel3) v(sel3_b) v(b0) v(b0_b) v(b2) v(b2_b) v(rst) v(rst_b) v(fb_rep) v(fb_rep_b) v(fb_sen) v(fb_sen_b) v(pre) v(en) v(en_b) v(wr) v(wr_b) v(rd) v(rd_b) v(xf) v(xf_b) v(nsink) v(nsink_g) v(vsink) v(xdut.vsink_row) v(sel0_l) v(sel3_l) v(b0_l) v(b2_l) v(rst_l) v(fbrep_l) v(fbsen_l) v(pre_l) v(wr_l) v(rd_l) v(xf_l) v(sink_l) v(enable) i(vvdda) i(vvddp) i(vvddl) i(vmibn) i(vmibp)
 .endc
 .end

@@ -168,10 +168,11 @@ def figures(waves):
     wrong = sum((value_at(time, waves[node], when * US) > half) != high for when, node, high in states)
     result["state_errors"] = wrong
 
-    # sink gates: (time in us, nsink on, nsink_g on)
+    # sink gates against the row slice's own bias: (time in us, nsink on, nsink_g on)
+    result["vsink_row_v"] = value_at(time, waves["xdut.vsink_row"], 18.0 * US)
     sink_errors = 0
     for when, live, rows in ((1.5, False, False), (6.0, True, True), (10.9, True, False), (16.0, False, False)):
-        vsink = value_at(time, waves["vsink"], when * US)
+        vsink = value_at(time, waves["xdut.vsink_row"], when * US)
         for node, on in (("nsink", live), ("nsink_g", rows)):
             target = vsink if on else 0.0
             if abs(value_at(time, waves[node], when * US) - target) > 0.05:

@@ -44,10 +44,11 @@ def bench(delays=None, wrong=None):
     waves["en"] = pulse(time, enabled, VDD)
     waves["en_b"] = pulse(time, enabled, VDD, invert=True)
     waves["vsink"] = np.where(time > 3e-6, 1.1, 0.0)
+    waves["xdut.vsink_row"] = np.where(time > 3e-6, 1.0, 0.0)
     live = pulse(time, [(5.0, 8.0), (10.0, 11.0), (12.0, 13.5)], 1.0)
     rows = pulse(time, [(5.0, 8.0)], 1.0)
-    waves["nsink"] = live * waves["vsink"]
-    waves["nsink_g"] = rows * waves["vsink"]
+    waves["nsink"] = live * waves["xdut.vsink_row"]
+    waves["nsink_g"] = rows * waves["xdut.vsink_row"]
     quiet = np.where(time > 3e-6, -2.5e-6, -1e-9)
     waves["vvdda"] = quiet
     waves["vvddp"] = np.zeros_like(time)
@@ -84,6 +85,15 @@ def test_clean_bench_figures():
     assert result["idle_disabled_ua"] == pytest.approx(0.001, rel=0.01)
     assert result["state_errors"] == 0
     assert result["sink_errors"] == 0
+    assert result["vsink_row_v"] == pytest.approx(1.0)
+
+
+def test_sink_gate_judged_against_the_row_bias():
+    # the live and global sink gates copied from the amplifier's vsink instead of the row bias
+    waves = bench()
+    waves["nsink"] = np.where(waves["nsink"] > 0.5, waves["vsink"], 0.0)
+    waves["nsink_g"] = np.where(waves["nsink_g"] > 0.5, waves["vsink"], 0.0)
+    assert shifters.figures(waves)["sink_errors"] == 3
 
 
 @pytest.mark.parametrize("late, early", [("wr", "wr_b"), ("wr_b", "wr")])
