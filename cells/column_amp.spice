@@ -79,11 +79,13 @@ xona out gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xonb out gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * miller compensation, split over both gates
+* 34 um squares (2.3 pF each) cross the column loop near 270 kHz at fast and 70 C, where the follower's
+* pole is lowest; 30 um left 56 degrees there
 * nulling resistors near 100k put a left-half-plane zero near 1 MHz, against the follower's pole
 xrz1 out cz1 vss sky130_fd_pr__res_high_po w=0.69 l=200
 xrz2 out cz2 vss sky130_fd_pr__res_high_po w=0.69 l=200
-xcc1 gp cz1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcc2 gn cz2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc1 gp cz1 sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xcc2 gn cz2 sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 
 * slew boost up: sinks at b2 once inn sits well below inp
 * the threshold device swallows the narrow side's quiescent share, so the boost adds no small-signal gm

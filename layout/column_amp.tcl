@@ -319,13 +319,13 @@ proc port_labels {ports} {
 # nulling resistors and miller capacitors below the lower row: out, resistor, cz, capacitor's bottom
 # plate, top plate on gp or gn; metal4 straps reach the upper half of the channel over the lower row
 proc rc_row {x_start y_top} {
-    global drops
+    global drops miller_side
     load column_amp_rz
     set p [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] {w 0.69 l 200 guard 0}]
     sky130::sky130_fd_pr__res_high_po_0p69_draw $p
     save column_amp_rz
     load column_amp_cc
-    set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 30 l 30}]
+    set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $miller_side l $miller_side]]
     sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
     save column_amp_cc
     set ends [lsort -integer -index 1 [pieces column_amp_rz {metal1 viali}]]
@@ -358,7 +358,7 @@ proc rc_row {x_start y_top} {
         lappend drops [list $ex $ey out top strap]
 
         # far end to the capacitor's bottom plate, under the first capacitor on metal2 for the second
-        set cox [expr {$x_start + $length + [u 3.0] + $index * [u 35.0] - $cx1}]
+        set cox [expr {$x_start + $length + [u 3.0] + $index * [u [expr {$miller_side + 5.0}]] - $cx1}]
         set plate [expr {$cox + $cx1}]
         lassign [lindex $points 1] fx fy
         via1 $fx $fy
@@ -387,6 +387,9 @@ proc draw_straps {} {
 }
 
 # devices
+# miller capacitors' side in um, as cells/column_amp.spice sizes xcc1 and xcc2
+set miller_side 34
+
 set ports {inp sense out fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b ibn ibp vsink vdda vss}
 set devices [dict create]
 set drops {}
