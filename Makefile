@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 BUILD := build
 
-.PHONY: all layout test-logic clean
+.PHONY: all layout test-logic crossings clean
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice layout
 
@@ -49,6 +49,10 @@ $(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv | $(BUILD)
 
 test-logic: $(BUILD)/sequencer_tb.vvp
 	$(VVP) -n $<
+
+# the blocks' shortest benches at the crossings of the supply, temperature and passive ranges
+crossings: all
+	signoff sim benches/crossings.toml dac shifters pixel_steps droop amp loop settle -j 4
 
 $(BUILD):
 	mkdir -p $@
