@@ -3,7 +3,8 @@ Design review
 
 The project's design review found the first ten faults below by calculation on the plan, before
 any circuit existed, and a second reading of the plan and the specification added three cases
-(11 to 13). Each finding below gives its failing
+(11 to 13). The review of the first landing, on the schematic at every corner, added findings 14 to
+20. Each finding below gives its failing
 case, its severity, the fix taken and the bench or run of this project that covers it. "Open"
 names the part of the work that will bring the cover.
 
@@ -45,8 +46,8 @@ names the part of the work that will bring the cover.
      - major
      - Long-channel sink at an overdrive of at least 0.3 V, gate bias and C1 and C2 bottom plates
        on the pixel's local vss. The column netlist draws the loads' sink current through rail RC.
-     - codes bench with the rail RC of the column; the comparison with ideal rails is open
-       (corners and mismatch work).
+     - codes bench with the rail RC of the column at every corner. The same bench with ideal rails,
+       run once at tt outside CI, moved every level by 1.0 to 1.5 mV (note on the column rails).
    * - 5
      - A load segment with mult equal to its pixel count loads the line as one pixel, because the
        kit's FET and MIM subcircuits use mult only for mismatch.
@@ -67,15 +68,22 @@ names the part of the work that will bring the cover.
      - major
      - At least two pclk counts between phases that must not overlap; both halves of every TG
        from one shifter.
-     - Icarus bench (every gap checked); codes bench at the crossing slow, 0 C, 5.5 V, 1.62 V is
-       open (crossings run).
+     - Icarus bench (every gap checked). Each block's shortest bench was run once, outside CI, at
+       five crossings of process, supply, temperature and passives, with 1.62 V logic at four of
+       them (benches/crossings.toml, note on the crossings); the codes bench was not run there.
    * - 8
      - Power-up with 5 V before 1.8 V leaves the shifters at random, with the pre-discharge and
        the amplifier on together.
      - major
      - A 5 V enable holds every phase off, the amplifier output at high impedance and the mirrors
        off. The pre-discharge is interlocked with rd and fb_sen in the 5 V domain.
-     - shifters bench (enable low); the powerup bench is open.
+     - shifters bench (enable low), and the powerup bench at every corner: vdda before vddl, then
+       vddp 13 us ahead of vdda with vddl after it, enable low, then reset and enable. Rows
+       powerup_phase_overlap, powerup_phases_off, powerup_peak_vdda, powerup_peak_vddp,
+       powerup_peak_vddl and powerup_first_code. Running vddp first showed the row lines, driven
+       from vddp with their gating on vdda, all asserted: the last gate of every row line now sits
+       on vddp and takes enable there (note on power-up with vddp first). The planted fault
+       row_phases_ungated undoes that gating on a copy, and powerup_phases_off catches it.
    * - 9
      - ngspice's gmin across every junction reads as 2 to 4 pA on C2 over a 5.6 ms hold.
      - major
@@ -106,7 +114,70 @@ names the part of the work that will bring the cover.
      - C1 leakage over the 5.4 ms before transfer is not in the electrode error.
      - major
      - c1_hold_mv is measured with the write and sense lines running other rows' codes.
-     - droop bench, c1_hold_mv at 70 C. The project row adding it to the codes error is open.
+     - droop bench, c1_hold_mv at 70 C, and the electrode_hold bench at every corner: the worst
+       codes error after transfer plus the hold of C1 over 5.4 ms at 70 C with the column lines
+       running the other rows' extreme codes. Row electrode_error_with_hold, at most 20 mV.
+   * - 14
+     - The sequencer raised sink with rd at program, so all 239 unselected sinks of the column
+       drew about 97 uA from vddp for 12.5 us of each line, about 87 mW for 320 columns.
+     - major
+     - sink is asserted only for the transfer; rd opens the live row's sink.
+     - Icarus bench (a check that sink stays low during a line); the codes bench prints the
+       channel's vddp current per line and in blanking (vddp_line_ua, vddp_blank_ua) beside
+       channel_uw.
+   * - 15
+     - Mismatch at the lowest code: a draw of 100 samples at slow put the 3-sigma edge at
+       -33.1 mV. At 0.95 V only the PMOS pair works, and the folding sources and the summing
+       mirror reached the input through a gm ratio near 3.
+     - major
+     - Each device's share found by a sensitivity run (threshold of one device raised 1 mV at a
+       time in the closed sense loop at slow). The folding sources and the summing mirror run at
+       high overdrive in stacked long devices, the PMOS pair is 2/8.5 in two halves a side, the
+       cascodes 4/2 (note on the amplifier's mismatch).
+     - mismatch bench, 30 fixed seeds at slow in CI; a second draw of 100 samples outside CI,
+       recorded in the note.
+   * - 16
+     - Code-dependent electrode error, -10.2 mV at the lowest level at tt: below about 1 V the
+       transfer TG's PMOS half is off and its NMOS channel charge lands on C2.
+     - major
+     - The transfer TG has a dummy of each kind on the electrode side and the switch is 0.56 um
+       wide (note on the pixel's transfer charge).
+     - pixel_steps bench (the write step on C1 and the transfer step on C2 at the lowest, middle
+       and highest levels); the pixel's own configuration, row pixel_switch_error at most 5 mV at
+       slow, tt and fast; electrode_error_stretch in the codes bench at every corner.
+   * - 17
+     - A C1 plate facing the electrode couples about 3 % of every electrode step into C1, about
+       55 mV for a full swing.
+     - major
+     - C1's top plate, the one towards the electrode, is on vss, and its bottom plate is under the
+       metal4 plane; the column lines run away from the c1 track (note on the pixel layout's
+       coupling).
+     - The extracted pixel in every row that simulates it; the electrode sees 0.12 fF of C1 in the
+       extraction. The planted layout fault follower_well_tap_vss, caught by LVS in the pixel's
+       configuration, guards the drawn pixel.
+   * - 18
+     - Two 10 x 10 um MIMs do not fit the 16 um pitch that the column netlist assumed, and the MIMs
+       take the metal layers of the column's vddp and shield.
+     - major
+     - The drawn 2 x 2 tile sets a 20 um pitch, C1 and C2 at 6.6 x 18 um (about 245 fF), and the
+       column's segment, rail and row-line R and C follow the extracted tile.
+     - column_cap bench and the rows column_write_cap, column_sense_cap, column_row_cap and
+       column_global_cap against the extracted pixel (note on the column capacitance).
+   * - 19
+     - The codes bench wrote its levels in falling order, so no transfer moved the electrode by
+       more than 150 mV and an error that follows the previous level stayed hidden.
+     - major
+     - 17 frames, written levels 0, 15, 0, 14, 1, 13, ... 8, 7: every level once at least, and
+       transfers that swing the electrode from one extreme to the other both ways.
+     - codes bench at every corner.
+   * - 20
+     - The replica loop that presets the write line runs in every preset and through the
+       transfer, but no bench showed its phase margin.
+     - major
+     - The loop bench breaks the preset loop with the write line and the pixel in preset as the
+       column loads them, at the lowest, middle and highest codes, and biases the sink as the row
+       slice does (0.4 uA diode, about 0.41 uA in the follower).
+     - Row preset_loop_phase_margin, at least 55 degrees, at every corner.
 
 Status of the covers in the CI run of commit cf9aa14 (2026-12-22, `bash .ci/run` on a clean clone).
 Run there and met at every corner that their rows name: the settle bench (finding 1), the mismatch

@@ -19,3 +19,12 @@ cells/c2c_dac.spice sizes the termination at 19.47 um and the bridges at 22.56 a
 ## Run
 
 `signoff sim signoff/iseline.toml dac --corner tt`: largest level error 0.63 mV, smallest step 99.9 mV.
+
+## Seen again with the drawn amplifier (not retrimmed)
+
+With the extracted column_amp, the codes bench at tt (`signoff sim signoff/iseline.toml codes --corner tt`,
+before the Miller capacitors were enlarged) read vdac at write-off up to 3.3 mV below its level. The extracted
+netlist puts 57 fF of wiring capacitance on the amplifier's input inp (14 fF of it to vss, the rest to nodes of
+the amplifier that move with it), against the 40 fF that the trim assumes on vdac. The ladder was not retrimmed
+in this issue: the worst electrode error of that run is 7.24 mV at tt, inside the stretch row of 10 mV. A retrim
+against the extracted load is left for when the DAC itself is drawn.
