@@ -35,3 +35,17 @@ The sensitivity run is a plain ngspice deck at slow on the schematic (build/work
 | run | lowest | middle | highest |
 |---|---|---|---|
 | amplifier offset sigma, before, `signoff sim signoff/iseline.toml amp --corner slow --samples 30 -j 2` | 8.38 | 5.43 | 5.65 |
+| amplifier offset sigma, now (extracted column_amp), same command with `--out build/ampmm` | 2.74 | 2.52 | 2.55 |
+| mismatch bench, 3-sigma edges, 100 samples at slow, seed 2, extracted column_amp and pixel, `signoff sim signoff/iseline.toml mismatch --corner slow --samples 100 --seed 2 -j 6 --out build/mm100` | -12.35 to +4.64 | -8.95 to +5.12 | -6.28 to +8.00 |
+| the same run, sigma of the electrode error | 2.83 | 2.34 | 2.38 |
+
+The offsets of the amp bench are sense less vdac in the closed sense loop's operating point, read from
+amp_op.txt of each of the 30 sample folders. In that run, sample 3's slew transient (`tran 5n 35u`) did
+not finish within signoff's 30 minutes, and signoff reported 2 of the 30 runs failed; its operating points
+had been written and are counted. The same sample's deck, cut down to its transient and rerun by hand with signoff's
+.spiceinit, ran 7 us in 26 s with a 1 ns print step, and that waveform shows no oscillation (the output
+still to within 0.1 uV before the step); with the 5 ns step it had not reached 1 us after 60 s, so the stall
+was read as the simulator's step control, not the circuit. Without signoff's .spiceinit (ngbehavior hsa)
+the draw is a different one, and the 5 ns transient ran in seconds. CI runs
+the amp bench at the corners only, where it finishes in seconds. The 30 seeds of CI's mismatch bench are in
+the results of the CI run that the README names.
