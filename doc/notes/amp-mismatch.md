@@ -46,6 +46,6 @@ had been written and are counted. The same sample's deck, cut down to its transi
 .spiceinit, ran 7 us in 26 s with a 1 ns print step, and that waveform shows no oscillation (the output
 still to within 0.1 uV before the step); with the 5 ns step it had not reached 1 us after 60 s, so the stall
 was read as the simulator's step control, not the circuit. Without signoff's .spiceinit (ngbehavior hsa)
-the draw is a different one, and the 5 ns transient ran in seconds. CI runs
+the operating points differ (sense 0.951 V against 0.945 V at the lowest code), and the 5 ns transient ran in seconds. CI runs
 the amp bench at the corners only, where it finishes in seconds. The 30 seeds of CI's mismatch bench are in
 the results of the CI run that the README names.
