@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 BUILD := build
 
-.PHONY: all layout test-logic crossings clean
+.PHONY: all layout pictures test-logic crossings clean
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice layout
 
@@ -43,6 +43,18 @@ $(BUILD)/gds/column_amp.gds: layout/column_amp.tcl
 	cd $(BUILD)/mag/column_amp && GDS_DIR=$(abspath $(BUILD)/gds) $(MAGIC) -dnull -noconsole \
 		-rcfile $(MAGIC_RC) $(abspath layout/column_amp.tcl) < /dev/null > magic.log 2>&1
 	@test -s $@ || { echo "layout/column_amp.tcl wrote no gds, see $(BUILD)/mag/column_amp/magic.log" >&2; exit 1; }
+
+# the committed pictures of the drawn blocks in doc/layout/, rendered by KLayout from the GDS
+KLAYOUT ?= klayout
+LYP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+pictures: layout
+	@test -f "$(LYP)" || { echo "no sky130A.lyp under PDK_ROOT" >&2; exit 1; }
+	for pic in pixel:600 pixel_tile:600 column_amp:900; do cell=$${pic%:*}; \
+		$(KLAYOUT) -zz -r layout/picture.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/layout/$$cell.png \
+			-rd lyp=$(LYP) -rd size=$${pic#*:} || exit 1; \
+		test -s doc/layout/$$cell.png || exit 1; \
+	done
 
 $(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv | $(BUILD)
 	$(IVERILOG) -g2012 -s sequencer_tb -o $@ $^
