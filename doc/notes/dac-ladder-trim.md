@@ -28,3 +28,8 @@ netlist puts 57 fF of wiring capacitance on the amplifier's input inp (14 fF of 
 the amplifier that move with it), against the 40 fF that the trim assumes on vdac. The ladder was not retrimmed
 in this issue: the worst electrode error of that run is 7.24 mV at tt, inside the stretch row of 10 mV. A retrim
 against the extracted load is left for when the DAC itself is drawn.
+
+In the CI run of commit cbca5fc (34 um Miller capacitors), vdac at write off was within 2.24, 3.35 and 4.71 mV
+of its level at slow, tt and fast, and at the end of sample within 9.43, 11.78 and 14.51 mV; the worst electrode
+error was 5.18, 7.36 and 9.36 mV, so the stretch row is met at fast with 0.64 mV to spare, and the DAC's share is
+the first place to look for more.
