@@ -19,31 +19,17 @@ proc clear {layer x1 y1 x2 y2} {
     erase $layer
 }
 
-# contacts centred on a point
-proc mcon {x y} {
-    at [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    sky130::mcon_draw
+# contacts centred on a point: a square of side 2 * half, filled by the kit's generator for the cut
+proc cut {kind half x y} {
+    at [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    sky130::${kind}_draw
 }
 
-proc via1 {x y} {
-    at [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    at [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    sky130::via2_draw
-}
-
-proc via3 {x y} {
-    at [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    sky130::via3_draw
-}
-
-proc via4 {x y} {
-    at [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    sky130::via4_draw
-}
+proc mcon {x y} { cut mcon 0.085 $x $y }
+proc via1 {x y} { cut via1 0.13 $x $y }
+proc via2 {x y} { cut via2 0.14 $x $y }
+proc via3 {x y} { cut via3 0.16 $x $y }
+proc via4 {x y} { cut via4 0.59 $x $y }
 
 # li stub with an mcon at its end, for a source or drain strip at x
 proc drop {x y1 y2} {
