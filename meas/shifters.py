@@ -172,9 +172,9 @@ def figures(waves):
     result["vsink_row_v"] = value_at(time, waves["xdut.vsink_row"], 18.0 * US)
     sink_errors = 0
     for when, live, rows in ((1.5, False, False), (6.0, True, True), (10.9, True, False), (16.0, False, False)):
-        vsink = value_at(time, waves["xdut.vsink_row"], when * US)
+        row_bias = value_at(time, waves["xdut.vsink_row"], when * US)
         for node, on in (("nsink", live), ("nsink_g", rows)):
-            target = vsink if on else 0.0
+            target = row_bias if on else 0.0
             if abs(value_at(time, waves[node], when * US) - target) > 0.05:
                 sink_errors += 1
     result["sink_errors"] = sink_errors
