@@ -71,14 +71,15 @@ Netlists: "extracted" is the channel with column_amp and the pixel as `signoff e
 their drawn layouts and the segment selector, the C-2C DAC and the bias and level-shift block as
 schematics; "layout" is the block alone, extracted, in its own configuration.
 
-Figures that the codes bench prints without a limit of their own, in the same run (slow, tt, fast):
-the channel's vddp current averaged over the 22.4 us of a line, 6.25, 7.20 and 9.08 uA, and over the
-22.4 us of blanking with its transfer, 74.6, 71.6 and 70.7 uA (each the largest of the 17 frames); channel_uw 65.05, 74.68 and 85.89 uW; vdac at write off within 2.24,
-3.35 and 4.71 mV of its level (doc/notes/dac-ladder-trim.md says why it grew with the drawn amplifier).
-signoff's own lines and values.csv label the channel's figures "schematic" or "configured"; the
-netlists folder of that run (build/signoff/iseline/netlists) holds the column_amp and pixel netlists
-that the runs used, each headed "extracted by Magic". Not run in CI, because no row of the channel uses them: the pixel_steps, dac, amp and
-shifters benches (pixel_steps runs in the pixel's configuration).
+Figures that the codes bench prints without a limit of their own, in the same run (slow, tt, fast): the
+channel's vddp current averaged over the 22.4 us of a line, 6.25, 7.20 and 9.08 uA, and over the 22.4 us
+of blanking with its transfer, 74.6, 71.6 and 70.7 uA (each the largest of the 17 frames); channel_uw
+65.05, 74.68 and 85.89 uW; vdac at write off within 2.24, 3.35 and 4.71 mV of its level
+(doc/notes/dac-ladder-trim.md says why it grew with the drawn amplifier). signoff's own lines and
+values.csv label the channel's figures "schematic" or "configured"; the netlists folder of that run
+(build/signoff/iseline/netlists) holds the column_amp and pixel netlists that the runs used, each headed
+"extracted by Magic". Not run in CI, because no row of the channel uses them: the pixel_steps, dac, amp
+and shifters benches (pixel_steps runs in the pixel's configuration).
 
 Runs made outside CI, each recorded in its note under doc/notes/ with its command:
 
