@@ -1,0 +1,261 @@
+`timescale 1ns / 1ps
+
+// Real-number model of one column channel and the pixels of its column. Levels are in volts and
+// times in ns. The error terms are parameters that the model bench fits from block simulations at
+// the corner that it runs; load_parameters() takes them from a file of "name value" lines, and the
+// defaults are the ideal design.
+module channel_model #(
+    parameter int ROWS = 240
+) (
+    input logic sel0,
+    input logic sel1,
+    input logic sel2,
+    input logic sel3,
+    input logic b0,
+    input logic b1,
+    input logic b2,
+    input logic rst,
+    input logic fb_rep,
+    input logic fb_sen,
+    input logic pre,
+    input logic wr,
+    input logic rd,
+    input logic xf,
+    input logic sink,
+    input logic pol,
+    input int   row,
+    output real vdac,
+    output real vcom,
+    output real electrode
+);
+
+  // reference bus
+  real vref[5] = '{0.9, 1.3, 1.9, 2.5, 2.9};
+
+  // c-2c ladder, shares of vhi - vlo
+  real dac_weight_msb = 0.5;
+  real dac_weight_lsb = 0.25;
+  real dac_weight_half = 0.125;
+  real dac_offset_mv = 0.0;
+
+  // column amplifier in the pixel loop, at the lowest, middle and highest levels
+  real level_low = 0.95;
+  real level_middle = 1.9;
+  real level_high = 2.85;
+  real amp_offset_low_mv = 0.0;
+  real amp_offset_middle_mv = 0.0;
+  real amp_offset_high_mv = 0.0;
+  real amp_gain_low_db = 200.0;
+  real amp_gain_middle_db = 200.0;
+  real amp_gain_high_db = 200.0;
+
+  // switch charge, as seen at the follower's source (write) and on the electrode (transfer)
+  real write_step_low_mv = 0.0;
+  real write_step_middle_mv = 0.0;
+  real write_step_high_mv = 0.0;
+  real transfer_step_low_mv = 0.0;
+  real transfer_step_middle_mv = 0.0;
+  real transfer_step_high_mv = 0.0;
+  real transfer_memory = 0.0;
+
+  // leakage at 70 C, mV per ms, for an electrode level held at the bottom and the top of the range
+  real c1_hold_low_mv_per_ms = 0.0;
+  real c1_hold_high_mv_per_ms = 0.0;
+  real droop_low_mv_per_ms = 0.0;
+  real droop_high_mv_per_ms = 0.0;
+
+  // preset through the replica follower, below the target
+  real preset_margin_mv = 150.0;
+
+  task automatic load_parameters(input string path);
+    int fd, found;
+    string name;
+    real value;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "channel_model: cannot open %s", path);
+    while (!$feof(fd)) begin
+      found = $fscanf(fd, "%s %f\n", name, value);
+      if (found == 2) set_parameter(name, value);
+      else if (found > 0) $fatal(1, "channel_model: unreadable line in %s after %s", path, name);
+    end
+    $fclose(fd);
+  endtask
+
+  task automatic set_parameter(input string name, input real value);
+    case (name)
+      "vref0": vref[0] = value;
+      "vref1": vref[1] = value;
+      "vref2": vref[2] = value;
+      "vref3": vref[3] = value;
+      "vref4": vref[4] = value;
+      "dac_weight_msb": dac_weight_msb = value;
+      "dac_weight_lsb": dac_weight_lsb = value;
+      "dac_weight_half": dac_weight_half = value;
+      "dac_offset_mv": dac_offset_mv = value;
+      "amp_offset_low_mv": amp_offset_low_mv = value;
+      "amp_offset_middle_mv": amp_offset_middle_mv = value;
+      "amp_offset_high_mv": amp_offset_high_mv = value;
+      "amp_gain_low_db": amp_gain_low_db = value;
+      "amp_gain_middle_db": amp_gain_middle_db = value;
+      "amp_gain_high_db": amp_gain_high_db = value;
+      "write_step_low_mv": write_step_low_mv = value;
+      "write_step_middle_mv": write_step_middle_mv = value;
+      "write_step_high_mv": write_step_high_mv = value;
+      "transfer_step_low_mv": transfer_step_low_mv = value;
+      "transfer_step_middle_mv": transfer_step_middle_mv = value;
+      "transfer_step_high_mv": transfer_step_high_mv = value;
+      "transfer_memory": transfer_memory = value;
+      "c1_hold_low_mv_per_ms": c1_hold_low_mv_per_ms = value;
+      "c1_hold_high_mv_per_ms": c1_hold_high_mv_per_ms = value;
+      "droop_low_mv_per_ms": droop_low_mv_per_ms = value;
+      "droop_high_mv_per_ms": droop_high_mv_per_ms = value;
+      "preset_margin_mv": preset_margin_mv = value;
+      default: $fatal(1, "channel_model: unknown parameter %s", name);
+    endcase
+  endtask
+
+  // a term known at the three levels, quadratic through them
+  function automatic real across_levels(input real v, input real low, input real middle, input real high);
+    real u0, u1, u2;
+    u0 = (v - level_middle) * (v - level_high) / ((level_low - level_middle) * (level_low - level_high));
+    u1 = (v - level_low) * (v - level_high) / ((level_middle - level_low) * (level_middle - level_high));
+    u2 = (v - level_low) * (v - level_middle) / ((level_high - level_low) * (level_high - level_middle));
+    return low * u0 + middle * u1 + high * u2;
+  endfunction
+
+  // a rate known at the bottom and top levels, straight between them
+  function automatic real between_ends(input real v, input real low, input real high);
+    return low + (high - low) * (v - level_low) / (level_high - level_low);
+  endfunction
+
+  // dac level: vlo + (vhi - vlo) (w_half b0 + w_lsb b1 + w_msb b2)
+  function automatic real dac_level(input real vlo, input real vhi, input logic [2:0] bits);
+    real share;
+    share = dac_weight_half * bits[0] + dac_weight_lsb * bits[1] + dac_weight_msb * bits[2];
+    return vlo + (vhi - vlo) * share + 1e-3 * dac_offset_mv;
+  endfunction
+
+  // loop error: vsense = vdac + vos - vsense / A
+  function automatic real amp_error(input real v);
+    real offset, inverse_gain;
+    offset = 1e-3 * across_levels(v, amp_offset_low_mv, amp_offset_middle_mv, amp_offset_high_mv);
+    inverse_gain = across_levels(v, 10.0 ** (-amp_gain_low_db / 20.0), 10.0 ** (-amp_gain_middle_db / 20.0),
+                                 10.0 ** (-amp_gain_high_db / 20.0));
+    return (v + offset) / (1.0 + inverse_gain) - v;
+  endfunction
+
+  function automatic real write_step(input real v);
+    return 1e-3 * across_levels(v, write_step_low_mv, write_step_middle_mv, write_step_high_mv);
+  endfunction
+
+  // the new level, its switch charge, and the share of the swing from the old level that stays
+  function automatic real transferred(input real c1_level, input real old_level);
+    real step;
+    step = 1e-3 * across_levels(c1_level, transfer_step_low_mv, transfer_step_middle_mv, transfer_step_high_mv);
+    return c1_level + step + transfer_memory * (c1_level - old_level);
+  endfunction
+
+  function automatic real c1_hold(input real v, input realtime held_ns);
+    return 1e-9 * held_ns * between_ends(v, c1_hold_low_mv_per_ms, c1_hold_high_mv_per_ms);
+  endfunction
+
+  function automatic real droop(input real v, input realtime held_ns);
+    return 1e-9 * held_ns * between_ends(v, droop_low_mv_per_ms, droop_high_mv_per_ms);
+  endfunction
+
+  // vcom driver: pol high puts the common electrode at the top reference
+  function automatic real vcom_level(input logic polarity);
+    return polarity ? vref[4] : vref[0];
+  endfunction
+
+  // column state
+  real c1[ROWS];
+  real c2[ROWS];
+  realtime written_at[ROWS];
+  realtime transferred_at;
+  bit settled[ROWS];
+  int errors = 0;
+  real vlo, vhi;
+
+  initial begin
+    string path;
+    if ($value$plusargs("model_parameters=%s", path)) load_parameters(path);
+    foreach (c1[r]) begin
+      c1[r] = 0.0;
+      c2[r] = 0.0;
+      written_at[r] = 0.0;
+      settled[r] = 1'b0;
+    end
+    transferred_at = 0.0;
+    vdac = vref[0];
+    vlo = vref[0];
+    vhi = vref[0];
+  end
+
+  function automatic void flag(input string what);
+    errors++;
+    if (errors <= 20) $display("channel_model at %0.1f ns: %s", $realtime, what);
+  endfunction
+
+  // segment selector
+  always @(sel0, sel1, sel2, sel3) begin
+    case ({sel3, sel2, sel1, sel0})
+      4'b0001: begin vlo = vref[0]; vhi = vref[1]; end
+      4'b0010: begin vlo = vref[1]; vhi = vref[2]; end
+      4'b0100: begin vlo = vref[2]; vhi = vref[3]; end
+      4'b1000: begin vlo = vref[3]; vhi = vref[4]; end
+      4'b0000: ;
+      default: flag($sformatf("segments %b selected together", {sel3, sel2, sel1, sel0}));
+    endcase
+  end
+
+  // c-2c dac: reset clamps every plate to vlo, the bits then share charge onto vdac
+  always @(rst, b0, b1, b2, vlo, vhi) begin
+    if (rst) vdac = vlo;
+    else if (b0 || b1 || b2) vdac = dac_level(vlo, vhi, {b2, b1, b0});
+    else vdac = vlo;
+  end
+
+  // the selected row's frame buffer: preset through the replica, then the loop through its follower
+  always @(wr, rd, fb_rep, fb_sen, vdac, row) begin
+    if (row < 0 || row >= ROWS) begin
+      if (wr) flag($sformatf("write with row %0d outside the column", row));
+    end else if (wr && rd && fb_sen && !fb_rep) begin
+      c1[row] = vdac + amp_error(vdac);
+      settled[row] = 1'b1;
+    end else if (wr && fb_rep && !fb_sen) begin
+      c1[row] = vdac - 1e-3 * preset_margin_mv;
+      settled[row] = 1'b0;
+    end
+  end
+
+  always @(negedge wr) begin
+    if (row >= 0 && row < ROWS) begin
+      if (settled[row]) c1[row] += write_step(c1[row]);
+      written_at[row] = $realtime;
+    end
+  end
+
+  // global transfer: every follower copies its C1 onto C2 while xf and the sinks conduct
+  always @(posedge xf) if (!sink) flag("transfer without the sinks");
+  always @(posedge wr, posedge rd, posedge pre) if (xf) flag("line phase during the transfer");
+
+  always @(negedge xf) begin
+    foreach (c2[r]) begin
+      real held;
+      held = c1[r] + c1_hold(c1[r], $realtime - written_at[r]);
+      c2[r] = transferred(held, electrode_at(r));
+    end
+    transferred_at = $realtime;
+  end
+
+  always @(pol) vcom = vcom_level(pol);
+  initial vcom = vcom_level(1'b0);
+
+  function automatic real electrode_at(input int r);
+    return c2[r] + droop(c2[r], $realtime - transferred_at);
+  endfunction
+
+  always @(row, xf, vcom) electrode = (row >= 0 && row < ROWS) ? electrode_at(row) : 0.0;
+
+endmodule
