@@ -81,37 +81,36 @@ module channel_model #(
     $fclose(fd);
   endtask
 
+  // Icarus matches a case on a string against its first item alone, so names are compared one by one
   task automatic set_parameter(input string name, input real value);
-    case (name)
-      "vref0": vref[0] = value;
-      "vref1": vref[1] = value;
-      "vref2": vref[2] = value;
-      "vref3": vref[3] = value;
-      "vref4": vref[4] = value;
-      "dac_weight_msb": dac_weight_msb = value;
-      "dac_weight_lsb": dac_weight_lsb = value;
-      "dac_weight_half": dac_weight_half = value;
-      "dac_offset_mv": dac_offset_mv = value;
-      "amp_offset_low_mv": amp_offset_low_mv = value;
-      "amp_offset_middle_mv": amp_offset_middle_mv = value;
-      "amp_offset_high_mv": amp_offset_high_mv = value;
-      "amp_gain_low_db": amp_gain_low_db = value;
-      "amp_gain_middle_db": amp_gain_middle_db = value;
-      "amp_gain_high_db": amp_gain_high_db = value;
-      "write_step_low_mv": write_step_low_mv = value;
-      "write_step_middle_mv": write_step_middle_mv = value;
-      "write_step_high_mv": write_step_high_mv = value;
-      "transfer_step_low_mv": transfer_step_low_mv = value;
-      "transfer_step_middle_mv": transfer_step_middle_mv = value;
-      "transfer_step_high_mv": transfer_step_high_mv = value;
-      "transfer_memory": transfer_memory = value;
-      "c1_hold_low_mv_per_ms": c1_hold_low_mv_per_ms = value;
-      "c1_hold_high_mv_per_ms": c1_hold_high_mv_per_ms = value;
-      "droop_low_mv_per_ms": droop_low_mv_per_ms = value;
-      "droop_high_mv_per_ms": droop_high_mv_per_ms = value;
-      "preset_margin_mv": preset_margin_mv = value;
-      default: $fatal(1, "channel_model: unknown parameter %s", name);
-    endcase
+    if (name == "vref0") vref[0] = value;
+    else if (name == "vref1") vref[1] = value;
+    else if (name == "vref2") vref[2] = value;
+    else if (name == "vref3") vref[3] = value;
+    else if (name == "vref4") vref[4] = value;
+    else if (name == "dac_weight_msb") dac_weight_msb = value;
+    else if (name == "dac_weight_lsb") dac_weight_lsb = value;
+    else if (name == "dac_weight_half") dac_weight_half = value;
+    else if (name == "dac_offset_mv") dac_offset_mv = value;
+    else if (name == "amp_offset_low_mv") amp_offset_low_mv = value;
+    else if (name == "amp_offset_middle_mv") amp_offset_middle_mv = value;
+    else if (name == "amp_offset_high_mv") amp_offset_high_mv = value;
+    else if (name == "amp_gain_low_db") amp_gain_low_db = value;
+    else if (name == "amp_gain_middle_db") amp_gain_middle_db = value;
+    else if (name == "amp_gain_high_db") amp_gain_high_db = value;
+    else if (name == "write_step_low_mv") write_step_low_mv = value;
+    else if (name == "write_step_middle_mv") write_step_middle_mv = value;
+    else if (name == "write_step_high_mv") write_step_high_mv = value;
+    else if (name == "transfer_step_low_mv") transfer_step_low_mv = value;
+    else if (name == "transfer_step_middle_mv") transfer_step_middle_mv = value;
+    else if (name == "transfer_step_high_mv") transfer_step_high_mv = value;
+    else if (name == "transfer_memory") transfer_memory = value;
+    else if (name == "c1_hold_low_mv_per_ms") c1_hold_low_mv_per_ms = value;
+    else if (name == "c1_hold_high_mv_per_ms") c1_hold_high_mv_per_ms = value;
+    else if (name == "droop_low_mv_per_ms") droop_low_mv_per_ms = value;
+    else if (name == "droop_high_mv_per_ms") droop_high_mv_per_ms = value;
+    else if (name == "preset_margin_mv") preset_margin_mv = value;
+    else $fatal(1, "channel_model: unknown parameter %s", name);
   endtask
 
   // a term known at the three levels, quadratic through them
@@ -174,6 +173,7 @@ module channel_model #(
   realtime written_at[ROWS];
   realtime transferred_at;
   bit settled[ROWS];
+  int write_row = -1;
   int errors = 0;
   real vlo, vhi;
 
@@ -216,23 +216,29 @@ module channel_model #(
     else vdac = vlo;
   end
 
-  // the selected row's frame buffer: preset through the replica, then the loop through its follower
-  always @(wr, rd, fb_rep, fb_sen, vdac, row) begin
-    if (row < 0 || row >= ROWS) begin
-      if (wr) flag($sformatf("write with row %0d outside the column", row));
-    end else if (wr && rd && fb_sen && !fb_rep) begin
-      c1[row] = vdac + amp_error(vdac);
-      settled[row] = 1'b1;
-    end else if (wr && fb_rep && !fb_sen) begin
-      c1[row] = vdac - 1e-3 * preset_margin_mv;
-      settled[row] = 1'b0;
+  // the row selected when write opens keeps it until write closes, because a short line moves the
+  // scanner on a few counts before its write ends
+  always @(posedge wr) begin
+    write_row = row;
+    if (row < 0 || row >= ROWS) flag($sformatf("write with row %0d outside the column", row));
+  end
+
+  // that row's frame buffer: preset through the replica, then the loop through its follower
+  always @(wr, rd, fb_rep, fb_sen, vdac) begin
+    if (!wr || write_row < 0 || write_row >= ROWS) begin
+    end else if (rd && fb_sen && !fb_rep) begin
+      c1[write_row] = vdac + amp_error(vdac);
+      settled[write_row] = 1'b1;
+    end else if (fb_rep && !fb_sen) begin
+      c1[write_row] = vdac - 1e-3 * preset_margin_mv;
+      settled[write_row] = 1'b0;
     end
   end
 
   always @(negedge wr) begin
-    if (row >= 0 && row < ROWS) begin
-      if (settled[row]) c1[row] += write_step(c1[row]);
-      written_at[row] = $realtime;
+    if (write_row >= 0 && write_row < ROWS) begin
+      if (settled[write_row]) c1[write_row] += write_step(c1[write_row]);
+      written_at[write_row] = $realtime;
     end
   end
 
