@@ -1,5 +1,4 @@
 IVERILOG ?= iverilog
-VVP ?= vvp
 BUILD := build
 
 .PHONY: all layout pictures test-logic crossings clean
@@ -56,11 +55,9 @@ pictures: layout
 		test -s doc/layout/$$cell.png || exit 1; \
 	done
 
-$(BUILD)/sequencer_tb.vvp: rtl/sequencer.sv tests/sequencer_tb.sv | $(BUILD)
-	$(IVERILOG) -g2012 -s sequencer_tb -o $@ $^
-
-test-logic: $(BUILD)/sequencer_tb.vvp
-	$(VVP) -n $<
+# signoff's logic bench, failing here on any failure or unknown output
+test-logic:
+	python3 -m meas.logic --dir $(BUILD)/logic --require-zero
 
 # the blocks' shortest benches at the crossings of the supply, temperature and passive ranges
 crossings: all
@@ -70,5 +67,5 @@ $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -f $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice $(BUILD)/sequencer_tb.vvp
-	rm -rf $(BUILD)/gds $(BUILD)/mag
+	rm -f $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice
+	rm -rf $(BUILD)/gds $(BUILD)/mag $(BUILD)/logic

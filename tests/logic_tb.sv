@@ -1,11 +1,15 @@
 `timescale 1ns / 1ps
 
-module sequencer_tb;
+module logic_tb;
 
   localparam real COUNT = 62.5;
   localparam real LINE = 22400.0;
   localparam int FRAMES = 10;
   localparam int INDICES = 300;
+  localparam int ROWS = 240;
+  localparam real VCOM_LOW = 0.9;
+  localparam real VCOM_HIGH = 2.9;
+  localparam real LEVEL_TOLERANCE = 0.05;
 
   logic pclk = 1'b0;
   logic rst_n = 1'b1;
@@ -16,8 +20,32 @@ module sequencer_tb;
 
   logic sel0, sel1, sel2, sel3, b0, b1, b2, rst, fb_rep, fb_sen, pre, wr, rd, xf, sink, pol;
   logic [15:0] out;
+  real vdac, vcom, electrode;
+
+  // the display's row scanner: the first hsync after vsync is blanking line 1, row 0 follows vbp of them
+  int row = -1;
+  int scanned = -1;
+  int blanking = 0;
+  bit restart = 1'b0;
+  realtime vsync_rose = -1.0e9;
+
+  always @(posedge vsync) begin
+    restart = 1'b1;
+    vsync_rose = $realtime;
+    blanking = vbp;
+  end
+
+  // a vsync that rises with this hsync starts the count one lower, so wait for its block first
+  always @(posedge hsync) begin
+    #0;
+    if (restart) scanned = vsync_rose == $realtime ? 0 : 1;
+    else if (scanned >= 0) scanned++;
+    restart = 1'b0;
+    row = scanned > blanking && scanned - blanking - 1 < ROWS ? scanned - blanking - 1 : -1;
+  end
 
   sequencer dut (.*);
+  channel_model #(.ROWS(ROWS)) channel (.*);
 
   assign out = {pol, sink, xf, rd, wr, pre, fb_sen, fb_rep, rst, b2, b1, b0, sel3, sel2, sel1, sel0};
 
@@ -46,14 +74,17 @@ module sequencer_tb;
   logic [3:0] tag_code = '0;
   int first_line[FRAMES];
   int last_line[FRAMES];
+  int frame_vbp[FRAMES];
   int programmed[FRAMES][INDICES];
   bit cut_early[FRAMES][INDICES];
+  logic [3:0] driven[FRAMES][INDICES];
 
   task automatic start_frame(input int lines);
     frame++;
     index = 0;
     first_line[frame] = vbp + 1;
     last_line[frame] = lines;
+    frame_vbp[frame] = vbp;
   endtask
 
   task automatic pulse_hsync();
@@ -61,6 +92,7 @@ module sequencer_tb;
     tag_frame = frame;
     tag_index = index;
     tag_code = code;
+    if (index >= 0 && index < INDICES) driven[frame][index] = code;
     hsync = 1'b1;
     #1000 hsync = 1'b0;
   endtask
@@ -156,6 +188,7 @@ module sequencer_tb;
       if (rose(XF)) check(sink && apart(now, rise_time[SINK]), "xf on before the sinks");
       if (fell(SINK) && fall_time[XF] > rise_time[RD])
         check(!xf && apart(now, fall_time[XF]), "sinks off before xf");
+      if (fell(SINK)) check_transfer(frame - 1);
       if (rose(RD)) reads++;
       if (rose(FB_SEN)) senses++;
       if (rose(B0)) bits++;
@@ -182,6 +215,47 @@ module sequencer_tb;
 
   always @(negedge pclk) if (rst_n && $isunknown(out)) unknown_cycles++;
 
+  function automatic real magnitude(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  function automatic real level(input int n);
+    real vref[5];
+    vref = '{0.9, 1.3, 1.9, 2.5, 2.9};
+    return vref[n / 4] + (vref[n / 4 + 1] - vref[n / 4]) * (n % 4 + 0.5) / 4.0;
+  endfunction
+
+  // every row of the frame just transferred shows its own code against vcom
+  int inversion_checks = 0;
+  int inversion_failed = 0;
+  int transfers_checked = 0;
+
+  task automatic check_transfer(input int f);
+    transfers_checked++;
+    for (int k = first_line[f]; k <= last_line[f]; k++) begin
+      int r, nearest;
+      real drive, seen;
+      bit ok;
+      r = k - frame_vbp[f] - 1;
+      if (cut_early[f][k] || r < 0 || r >= ROWS) continue;
+
+      // the level is 0.9 V plus the drive against the low vcom, 0.9 V less it against the high one
+      drive = channel.electrode_at(r) - channel.vcom;
+      if (magnitude(channel.vcom - VCOM_LOW) < 0.1) seen = VCOM_LOW + drive;
+      else if (magnitude(channel.vcom - VCOM_HIGH) < 0.1) seen = VCOM_LOW - drive;
+      else seen = -1.0;
+      nearest = 0;
+      for (int n = 1; n < 16; n++)
+        if (magnitude(level(n) - seen) < magnitude(level(nearest) - seen)) nearest = n;
+      ok = magnitude(level(nearest) - seen) <= LEVEL_TOLERANCE && nearest == driven[f][k];
+
+      inversion_checks++;
+      if (!ok) inversion_failed++;
+      check(ok, $sformatf("row %0d of frame %0d shows %.3f V against vcom %.3f V, not code %0d",
+                          r, f, channel.electrode_at(r), channel.vcom, driven[f][k]));
+    end
+  endtask
+
   // the whole frame must be programmed once, and nothing outside it
   task automatic check_frame(input int f);
     int wrong;
@@ -202,9 +276,11 @@ module sequencer_tb;
     foreach (programmed[f, k]) begin
       programmed[f][k] = 0;
       cut_early[f][k] = 1'b0;
+      driven[f][k] = '0;
     end
     first_line[0] = 1;
     last_line[0] = 0;
+    frame_vbp[0] = vbp;
 
     // reset
     #1 rst_n = 1'b0;
@@ -272,10 +348,85 @@ module sequencer_tb;
                                                       reads, senses, bits));
     check(transfers == frame, $sformatf("%0d pol toggles for %0d vsyncs", transfers, frame));
     check(unknown_cycles == 0, $sformatf("%0d cycles with an unknown output", unknown_cycles));
+    check(transfers_checked == frame, $sformatf("%0d transfers ended for %0d vsyncs", transfers_checked, frame));
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0) $fatal(1, "sequencer bench failed");
+    $display("rows checked after transfer: %0d, wrong: %0d", inversion_checks, inversion_failed);
+    $display("channel model flags: %0d", channel.errors);
+    $display("checks = %0d", passed + failed);
+    $display("failures = %0d", failed + channel.errors);
+    $display("logic bench ran to the end");
     $finish;
+  end
+
+endmodule
+
+module logic_reset_tb;
+
+  localparam real COUNT = 62.5;
+  localparam real LINE = 22400.0;
+
+  logic pclk = 1'b0;
+  logic rst_n = 1'b1;
+  logic hsync = 1'b0;
+  logic vsync = 1'b0;
+  logic [3:0] code = 4'd6;
+  logic [3:0] vbp = 4'd1;
+
+  logic sel0, sel1, sel2, sel3, b0, b1, b2, rst, fb_rep, fb_sen, pre, wr, rd, xf, sink, pol;
+  logic [15:0] out;
+
+  sequencer dut (.*);
+
+  assign out = {pol, sink, xf, rd, wr, pre, fb_sen, fb_rep, rst, b2, b1, b0, sel3, sel2, sel1, sel0};
+
+  always #(COUNT / 2) pclk = ~pclk;
+
+  // outputs seen unknown at any pclk edge from reset on
+  logic [15:0] unknown = '0;
+  bit sampling = 1'b0;
+
+  always @(pclk) begin
+    if (sampling) begin
+      foreach (out[i]) if ($isunknown(out[i])) unknown[i] = 1'b1;
+    end
+  end
+
+  task automatic lines(input int count);
+    repeat (count) begin
+      hsync = 1'b1;
+      #1000 hsync = 1'b0;
+      #(LINE - 1000);
+    end
+  endtask
+
+  task automatic frame_start();
+    vsync = 1'b1;
+    #1000 vsync = 1'b0;
+    #(LINE - 1000);
+  endtask
+
+  initial begin
+    string names[16];
+    names = '{"sel0", "sel1", "sel2", "sel3", "b0", "b1", "b2", "rst", "fb_rep", "fb_sen", "pre", "wr", "rd",
+              "xf", "sink", "pol"};
+
+    // a few clocks with reset never asserted, then reset between edges
+    #(4 * COUNT + 10.0);
+    rst_n = 1'b0;
+    sampling = 1'b1;
+    #(8 * COUNT);
+    rst_n = 1'b1;
+
+    // lines locked out before vsync, one frame of three rows, and its transfer
+    lines(2);
+    frame_start();
+    lines(4);
+    frame_start();
+    lines(2);
+    sampling = 1'b0;
+
+    foreach (names[i]) if (unknown[i]) $display("unknown after reset: %s", names[i]);
+    $display("unknown_outputs = %0d", $countones(unknown));
   end
 
 endmodule
