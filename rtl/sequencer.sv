@@ -110,7 +110,7 @@ module sequencer #(
         blank_left <= blank_left - 4'd1;
       end
 
-      // line sequence, code inverted for the frame that pol = 0 will show
+      // line sequence, code inverted while pol = 0, since the transfer then shows it against the high vcom
       if (line_accept) begin
         active_lines <= active_lines + 9'd1;
         if (line_busy || line_pending) begin
