@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 BUILD := build
 
-.PHONY: all layout pictures test-logic crossings clean
+.PHONY: all layout pictures test-logic crossings datasheet clean
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice layout
 
@@ -65,6 +65,12 @@ test-logic: $(BUILD)/sequencer_tb.vvp
 # the blocks' shortest benches at the crossings of the supply, temperature and passive ranges
 crossings: all
 	signoff sim benches/crossings.toml dac shifters pixel_steps droop amp loop settle -j 4
+
+# doc/datasheet.md and the plots of doc/datasheet/ from one finished run: RUN is its build/signoff
+# folder, and COMMIT names the run's commit where its folder lies in no clean git clone
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet needs RUN, the build/signoff folder of a finished sign-off run" >&2; exit 1; }
+	python3 -m meas.datasheet "$(RUN)" $(if $(COMMIT),--commit "$(COMMIT)")
 
 $(BUILD):
 	mkdir -p $@
