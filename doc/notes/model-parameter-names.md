@@ -15,8 +15,9 @@ and the value is written to `vref[0]`. A minimal module with the same `case` sho
 
 ## Fix
 
-Open. The name lookup must become an `if` chain of string comparisons, or another form that Icarus
-compares by value, before the model bench loads fitted parameters.
+`set_parameter` compares the name with each parameter's in an `if` chain. The same run with
+`dac_offset_mv 45` and `amp_gain_low_db 90` in the file then moves every level of the codes frames
+by 45 mV on benches/model_codes_tb.sv, with VCOM at 0.9 and 2.9 V.
 
 ## Run
 
