@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 BUILD := build
 
-.PHONY: all layout pictures test-logic crossings clean
+.PHONY: all layout pictures test-logic crossings flow clean
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice layout
 
@@ -65,6 +65,10 @@ test-logic: $(BUILD)/sequencer_tb.vvp
 # the blocks' shortest benches at the crossings of the supply, temperature and passive ranges
 crossings: all
 	signoff sim benches/crossings.toml dac shifters pixel_steps droop amp loop settle -j 4
+
+# the sequencer through the kit's stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	python3 -m meas.flow $(BUILD)/flow
 
 $(BUILD):
 	mkdir -p $@
