@@ -1,7 +1,7 @@
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all layout pictures test-logic crossings datasheet clean
+.PHONY: all layout pictures test-logic crossings flow datasheet clean
 
 all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice layout
 
@@ -68,6 +68,10 @@ crossings: all
 datasheet:
 	@test -n "$(RUN)" || { echo "make datasheet needs RUN, the build/signoff folder of a finished sign-off run" >&2; exit 1; }
 	python3 -m meas.datasheet "$(RUN)" $(if $(COMMIT),--commit "$(COMMIT)")
+
+# the sequencer through the kit's stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	python3 -m meas.flow $(BUILD)/flow
 
 $(BUILD):
 	mkdir -p $@
