@@ -37,6 +37,7 @@ module channel_model #(
   real dac_weight_lsb = 0.25;
   real dac_weight_half = 0.125;
   real dac_offset_mv = 0.0;
+  real dac_offset_slope_mv_per_v = 0.0;
 
   // column amplifier in the pixel loop, at the lowest, middle and highest levels
   real level_low = 0.95;
@@ -92,6 +93,7 @@ module channel_model #(
     else if (name == "dac_weight_lsb") dac_weight_lsb = value;
     else if (name == "dac_weight_half") dac_weight_half = value;
     else if (name == "dac_offset_mv") dac_offset_mv = value;
+    else if (name == "dac_offset_slope_mv_per_v") dac_offset_slope_mv_per_v = value;
     else if (name == "amp_offset_low_mv") amp_offset_low_mv = value;
     else if (name == "amp_offset_middle_mv") amp_offset_middle_mv = value;
     else if (name == "amp_offset_high_mv") amp_offset_high_mv = value;
@@ -127,11 +129,12 @@ module channel_model #(
     return low + (high - low) * (v - level_low) / (level_high - level_low);
   endfunction
 
-  // dac level: vlo + (vhi - vlo) (w_half b0 + w_lsb b1 + w_msb b2)
+  // dac level: vlo + (vhi - vlo) (w_half b0 + w_lsb b1 + w_msb b2), and the charge that the
+  // amplifier's input leaves on vdac when the loop moves from the replica to the sense line
   function automatic real dac_level(input real vlo, input real vhi, input logic [2:0] bits);
-    real share;
-    share = dac_weight_half * bits[0] + dac_weight_lsb * bits[1] + dac_weight_msb * bits[2];
-    return vlo + (vhi - vlo) * share + 1e-3 * dac_offset_mv;
+    real ideal;
+    ideal = vlo + (vhi - vlo) * (dac_weight_half * bits[0] + dac_weight_lsb * bits[1] + dac_weight_msb * bits[2]);
+    return ideal + 1e-3 * (dac_offset_mv + dac_offset_slope_mv_per_v * (ideal - level_middle));
   endfunction
 
   // loop error: vsense = vdac + vos - vsense / A
