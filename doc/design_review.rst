@@ -61,7 +61,8 @@ names the part of the work that will bring the cover.
      - major
      - Active lines counted from VSYNC, HSYNC ignored until the transfer ends, VSYNC deferred to
        read off, a short line ends write, then read, before the next preset.
-     - Icarus bench tests/sequencer_tb.sv in CI; the logic bench around the model is open.
+     - logic bench tests/logic_tb.sv (row logic_bench): the sequencer around the channel model with a
+       row scanner, in CI.
    * - 7
      - DAC reset release and bit drive on one pclk edge let the plates connect while the reset
        still clamps.
@@ -103,13 +104,16 @@ names the part of the work that will bring the cover.
      - pol = 1 is VCOM = 2.9 V, and codes latched while pol = 0 are inverted, because they are
        shown after the next transfer toggles pol.
      - codes bench judges the electrode against the target for the original code and the VCOM
-       measured after transfer; tests/test_codes.py holds the negative image as a case.
+       measured after transfer; tests/test_codes.py holds the negative image as a case. The logic
+       bench decodes every programmed row against VCOM after each transfer, and the planted fault
+       inversion_out_of_step must fail it.
    * - 12
      - HSYNCs in vertical blanking are counted as active lines, so the last rows are never
        written.
      - major
      - The vbp input sets how many HSYNC rises after VSYNC are blanking. Line 1 is the next.
-     - Icarus bench with 250 HSYNCs per sub-frame and every one of the 240 lines checked once.
+     - logic bench with 250 HSYNCs per sub-frame, every one of the 240 lines checked once when
+       programmed and again after its transfer.
    * - 13
      - C1 leakage over the 5.4 ms before transfer is not in the electrode error.
      - major

@@ -158,7 +158,11 @@ def run_icarus(folder, top, bench, arguments):
 
 
 def frame_figures(table):
-    """Worst electrode error over both frames, and the liquid crystal's drive against its code."""
+    """Worst electrode error over both frames, and the liquid crystal's drive against its code.
+
+    The drive of a code in a frame is electrode minus VCOM, averaged over the frame's start and end
+    and over the rows that carry the code.
+    """
     codes = table["code"].astype(int)
     frames = table["frame"].astype(int)
     if set(frames) != {0, 1} or set(codes) != set(range(16)):
@@ -167,23 +171,26 @@ def frame_figures(table):
     errors = np.concatenate([table["electrode_start"] - targets, table["electrode_end"] - targets]) * 1e3
     ideal = np.array([level(code) - VREF[0] for code in codes])
 
-    dc, magnitude = [], []
+    dc, magnitude, drive = [], [], {}
     for code in range(16):
         drives = []
         for frame in (0, 1):
             chosen = (codes == code) & (frames == frame)
             drives.append(np.mean(0.5 * (table["electrode_start"] + table["electrode_end"])[chosen]
                                   - table["vcom"][chosen]))
+            drive[f"model_drive_frame{frame}_code{code:02d}_mv"] = float(1e3 * drives[-1])
         if drives[0] * drives[1] >= 0:
             raise ValueError(f"code {code}: the drive keeps its sign between the frames")
         dc.append(0.5 * (drives[0] + drives[1]))
         magnitude.extend(abs(value) - ideal[codes == code][0] for value in drives)
-    return {
+    figures = {
         "model_frame_error_max_mv": float(np.max(np.abs(errors))),
         "model_frame_droop_max_mv": float(1e3 * np.max(np.abs(table["electrode_end"] - table["electrode_start"]))),
         "model_drive_dc_max_mv": float(1e3 * np.max(np.abs(dc))),
         "model_drive_error_max_mv": float(1e3 * np.max(np.abs(magnitude))),
     }
+    figures.update(drive)
+    return figures
 
 
 def agreement(model_errors, transistor_errors):

@@ -114,6 +114,8 @@ def test_frame_figures_of_an_ideal_frame():
     figures = frame_figures(frame_table())
     assert figures["model_frame_error_max_mv"] == pytest.approx(0, abs=1e-9)
     assert figures["model_drive_dc_max_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["model_drive_frame0_code15_mv"] == pytest.approx(1950)
+    assert figures["model_drive_frame1_code00_mv"] == pytest.approx(-50)
 
 
 def test_frame_figures_of_a_shifted_frame():
