@@ -11,9 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from meas.amp import LEVELS, loop_figures, read_complex
-from meas.codes import CODE_ORDER, FRAME_COLUMNS
+from meas.codes import CODE_ORDER, FRAME_COLUMNS, drawn_ua, frame_errors
 from meas.data import read_columns, read_table
-from meas.levels import all_levels, frame_targets
+from meas.levels import VREF, all_levels, electrode_target, frame_targets
 from meas.mismatch import NAMES as MISMATCH_NAMES
 from meas.settle import (FINAL_BEFORE_WRITE_OFF, PROGRAM_LENGTH, READBACK_DELAY, check_full_scale, final_levels,
                          rising_edges)
@@ -24,10 +24,13 @@ SOURCE_BY_BENCH = {"model": "model", "logic": "logic", "flow": "flow"}
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 FIGURES_MARKER = "@FIGURES@"
 RUN_MARKER = "@RUN@"
+POWER_MARKER = "@POWER@"
+MODEL_MARKER = "@MODEL@"
 TEMPLATE = "datasheet.md.in"
 PLOT_FOLDER = "datasheet"
 MISMATCH_CORNER = "slow"
 LOOP_CORNER = "tt"
+MODEL_CORNER = "tt"
 CODE_NAMES = {"error_low_mv": "lowest code", "error_middle_mv": "middle code", "error_high_mv": "highest code"}
 
 
@@ -119,6 +122,10 @@ def row_source(config, folder, bench):
     """Model, logic, flow, or the netlist that the bench's runs simulated."""
     if bench in SOURCE_BY_BENCH:
         return SOURCE_BY_BENCH[bench]
+    return simulated_netlist(config, folder, bench)
+
+
+def simulated_netlist(config, folder, bench):
     blocks = bench_blocks(folder, bench, config["cells"])
     for block, extracted in blocks.items():
         if extracted != (block in config["drawn"]):
@@ -447,6 +454,200 @@ def read_settle(folder):
     return settle
 
 
+# supply currents
+
+POWER_ROWS = (
+    ("vdda_ua", "vdda current", "uA"),
+    ("vddl_ua", "vddl current", "uA"),
+    ("channel_uw", "channel power, vdda plus vddl", "uW"),
+    ("vddp_line_ua", "vddp current over a line", "uA"),
+    ("vddp_blank_ua", "vddp current over the transfer's blanking line", "uA"),
+)
+
+
+def corner_supplies(config):
+    """vdda and vddl of each corner, from the configuration's corners, with the power table's column titles."""
+    supplies, titles = {}, {}
+    for name in CORNERS:
+        corner = config["corners"].get(name, {})
+        vddl = corner.get("params", {}).get("vddl")
+        if "vdd" not in corner or vddl is None or "temp" not in corner:
+            raise ValueError(f"{config['name']} gives no vdd, params.vddl and temp of the corner {name}")
+        supplies[name] = (float(corner["vdd"]), float(vddl))
+        titles[name] = f"{name} (vdda {corner['vdd']} V, vddl {vddl} V, {corner['temp']} C)"
+    return supplies, titles
+
+
+def read_power(folder, supplies):
+    power = {}
+    for corner in CORNERS:
+        run = Path(folder) / "spec" / "codes" / corner
+        supply = read_table(run / "codes_supply.txt", ("vdda_a", "vddl_a"))
+        if supply["vdda_a"].size != 1:
+            raise ValueError(f"{run / 'codes_supply.txt'} holds {supply['vdda_a'].size} rows, expected one")
+        table = read_table(run / "codes.txt", FRAME_COLUMNS)
+        vdd, vddl = supplies[corner]
+        figures = {"vdda_ua": drawn_ua(supply["vdda_a"], f"vdda at {corner}"),
+                   "vddl_ua": drawn_ua(supply["vddl_a"], f"vddl at {corner}")}
+        figures["channel_uw"] = figures["vdda_ua"] * vdd + figures["vddl_ua"] * vddl
+        # the worst frame, since every frame is one line and one blanking line
+        figures["vddp_line_ua"] = drawn_ua(table["vddp_line_a"], f"vddp in a line at {corner}")
+        figures["vddp_blank_ua"] = drawn_ua(table["vddp_blank_a"], f"vddp in blanking at {corner}")
+        power[corner] = figures
+    return power
+
+
+def power_table(power, titles, source):
+    lines = ["| supply | unit | " + " | ".join(titles[corner] for corner in CORNERS) + " |",
+             "|---|---|" + "---|" * len(CORNERS)]
+    for key, name, unit in POWER_ROWS:
+        lines.append(f"| {name} | {unit} | " + " | ".join(f"{power[corner][key]:.4g}" for corner in CORNERS) + " |")
+    lines += ["",
+              "The currents are those drawn from each supply in the codes bench, on the netlist "
+              f"{source}. The vdda and vddl currents are averages over the whole run, and each vddp current "
+              "is the average over a line or over the blanking line that holds the transfer, in the frame "
+              "that draws the most. vddp feeds the pixels and the row drivers and is outside the "
+              "channel_power row."]
+    return "\n".join(lines) + "\n"
+
+
+# the model
+
+PARAMETER_UNITS = (("_mv_per_ms", "mV/ms"), ("_mv_per_v", "mV/V"), ("_mv", "mV"), ("_db", "dB"))
+PARAMETER_DESCRIPTIONS = {
+    "vref0": "lowest gamma reference and the low VCOM",
+    "vref1": "gamma reference between the first and second segments",
+    "vref2": "gamma reference between the second and third segments",
+    "vref3": "gamma reference between the third and fourth segments",
+    "vref4": "highest gamma reference and the high VCOM",
+    "dac_weight_half": "share of vhi - vlo given by the half-LSB capacitor, switched in every row",
+    "dac_weight_lsb": "share of vhi - vlo given by code bit 0",
+    "dac_weight_msb": "share of vhi - vlo given by code bit 1",
+    "dac_offset_mv": "vdac offset at 1.9 V, from the charge that the amplifier's input leaves on it",
+    "dac_offset_slope_mv_per_v": "change of the vdac offset with the ideal DAC level",
+    "amp_offset_low_mv": "column amplifier offset in the pixel loop at 0.95 V",
+    "amp_offset_middle_mv": "column amplifier offset in the pixel loop at 1.9 V",
+    "amp_offset_high_mv": "column amplifier offset in the pixel loop at 2.85 V",
+    "amp_gain_low_db": "column loop gain at dc at 0.95 V",
+    "amp_gain_middle_db": "column loop gain at dc at 1.9 V",
+    "amp_gain_high_db": "column loop gain at dc at 2.85 V",
+    "write_step_low_mv": "step at the follower's source when write closes on 0.95 V",
+    "write_step_middle_mv": "step at the follower's source when write closes on 1.9 V",
+    "write_step_high_mv": "step at the follower's source when write closes on 2.85 V",
+    "transfer_step_low_mv": "step on the electrode when the transfer closes on 0.95 V",
+    "transfer_step_middle_mv": "step on the electrode when the transfer closes on 1.9 V",
+    "transfer_step_high_mv": "step on the electrode when the transfer closes on 2.85 V",
+    "transfer_memory": "share of the swing from the old electrode level that stays after the transfer",
+    "c1_hold_low_mv_per_ms": "drift of C1 holding 0.95 V at 70 C",
+    "c1_hold_high_mv_per_ms": "drift of C1 holding 2.85 V at 70 C",
+    "droop_low_mv_per_ms": "droop of the electrode holding 0.95 V at 70 C",
+    "droop_high_mv_per_ms": "droop of the electrode holding 2.85 V at 70 C",
+    "preset_margin_mv": "preset level below the target, through the replica follower",
+}
+MODEL_FRAME_COLUMNS = ("frame", "row", "code", "vcom", "electrode_start", "electrode_end")
+
+
+def parameter_unit(name):
+    if re.fullmatch(r"vref\d", name):
+        return "V"
+    for suffix, unit in PARAMETER_UNITS:
+        if name.endswith(suffix):
+            return unit
+    return ""
+
+
+def read_parameters(path):
+    """The 'name value' lines of model_parameters.txt, in their order."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    parameters = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise ValueError(f"{path}: unread line {line.strip()!r}")
+        name, word = words
+        try:
+            value = float(word)
+        except ValueError:
+            raise ValueError(f"{path}: {name} {word} is not a number") from None
+        if name in parameters or not np.isfinite(value):
+            raise ValueError(f"{path}: {name} is given twice or is not finite")
+        if name not in PARAMETER_DESCRIPTIONS:
+            raise ValueError(f"{path}: the parameter {name} has no description")
+        parameters[name] = value
+    if not parameters:
+        raise ValueError(f"{path} holds no parameter")
+    return parameters
+
+
+def model_frames(model_table, transistor_table):
+    """Written code and level of each codes frame, with the electrode error of the model and the transistors."""
+    targets = frame_targets(model_table, CODE_ORDER)
+    if not np.allclose(targets, frame_targets(transistor_table, CODE_ORDER), atol=1e-6):
+        raise ValueError("the model and the transistors write different levels in the codes frames")
+    model_mv = frame_errors(model_table)
+    transistor_mv = frame_errors(transistor_table)
+    return {"code": written_codes(targets), "level": targets, "model_mv": model_mv,
+            "transistor_mv": transistor_mv, "difference_mv": model_mv - transistor_mv}
+
+
+def drive_frames(table):
+    """Electrode less VCOM at the start and end of frames 0 and 1, with the ideal drive of each row."""
+    codes = table["code"].astype(int)
+    frames = table["frame"].astype(int)
+    if not np.array_equal(codes, table["code"]) or not np.array_equal(frames, table["frame"]):
+        raise ValueError("the frame table's codes and frames are not whole numbers")
+    if set(frames) != {0, 1}:
+        raise ValueError(f"the frame table holds the frames {sorted(set(frames))}, expected 0 and 1")
+    drives = {}
+    for frame in (0, 1):
+        chosen = frames == frame
+        if set(codes[chosen]) != set(range(16)):
+            raise ValueError(f"frame {frame} of the frame table does not hold every code")
+        vcom = table["vcom"][chosen]
+        ideal = np.array([electrode_target(code, v) - v for code, v in zip(codes[chosen], vcom)])
+        drives[frame] = {"code": codes[chosen], "ideal": ideal,
+                         "start": table["electrode_start"][chosen] - vcom,
+                         "end": table["electrode_end"][chosen] - vcom}
+    if np.sign(drives[0]["ideal"][0]) == np.sign(drives[1]["ideal"][0]):
+        raise ValueError("frames 0 and 1 of the frame table drive the liquid crystal with one sign")
+    return drives
+
+
+def read_model(folder, corner=MODEL_CORNER):
+    run = Path(folder) / "spec" / "model" / corner
+    model_table = read_table(run / "model_codes.txt", ("frame", "electrode", "vcom", "vdac_writeoff"))
+    transistor_table = read_table(run / "codes" / "codes.txt", FRAME_COLUMNS)
+    return {
+        "parameters": read_parameters(run / "model_parameters.txt"),
+        "frames": model_frames(model_table, transistor_table),
+        "drive": drive_frames(read_table(run / "model_frame.txt", MODEL_FRAME_COLUMNS)),
+    }
+
+
+def model_tables(model, source, corner=MODEL_CORNER):
+    lines = ["| parameter | value | unit | description |", "|---|---|---|---|"]
+    for name, value in model["parameters"].items():
+        lines.append(f"| {name} | {value:.6g} | {parameter_unit(name)} | {PARAMETER_DESCRIPTIONS[name]} |")
+    frames = model["frames"]
+    lines += ["",
+              f"The model bench fitted these parameters at {corner} from block runs, then played the codes "
+              f"bench's frames on the model and on the netlist {source}. The electrode error of each frame "
+              "follows.",
+              "",
+              "| frame | written code | written level (V) | model error (mV) | transistor error (mV) "
+              "| model less transistors (mV) |",
+              "|---|---|---|---|---|---|"]
+    for frame in range(len(frames["code"])):
+        lines.append(f"| {frame} | {frames['code'][frame]} | {frames['level'][frame]:.3f} "
+                     f"| {frames['model_mv'][frame]:+.2f} | {frames['transistor_mv'][frame]:+.2f} "
+                     f"| {frames['difference_mv'][frame]:+.2f} |")
+    return "\n".join(lines) + "\n"
+
+
 # plots
 
 def rule(spec, key):
@@ -570,6 +771,52 @@ def draw_plots(data, limits, out):
     error_axes.legend(loc="lower right")
     level_axes.set_title(f"Readback after full-scale steps, slow, tt and fast; {source['settle']}")
     save(figure, "settle.png")
+
+    frames = data["model"]["frames"]
+    figure, (error_axes, difference_axes) = pyplot.subplots(2, 1, figsize=(8, 5), sharex=True)
+    limit = rule(limits["agreement"], "max")
+    error_axes.plot(frames["level"], frames["transistor_mv"], "o", markersize=5, markerfacecolor="none",
+                    color="tab:blue", label="transistors")
+    error_axes.plot(frames["level"], frames["model_mv"], "x", markersize=5, color="tab:orange", label="model")
+    error_axes.axhline(0, color="grey", linewidth=0.8)
+    difference_axes.plot(frames["level"], frames["difference_mv"], "o", markersize=4, color="tab:green",
+                         label="model less transistors")
+    difference_axes.axhspan(-limit, limit, color="tab:green", alpha=0.15, label=f"limit, {limit:g} mV")
+    difference_axes.axhline(0, color="grey", linewidth=0.8)
+    error_axes.set_ylabel("electrode error (mV)")
+    difference_axes.set_ylabel("difference (mV)")
+    difference_axes.set_xlabel("written level (V)")
+    reach = max(2 * limit, 1.2 * np.max(np.abs(frames["difference_mv"])))
+    difference_axes.set_ylim(-reach, reach)
+    error_axes.legend(loc="lower right")
+    difference_axes.legend(loc="lower right")
+    error_axes.set_title(f"Electrode error of the codes frames, model and transistors at {MODEL_CORNER}\n"
+                         f"{source['model_agreement']}")
+    save(figure, "model_agreement.png")
+
+    drive = data["model"]["drive"]
+    figure, (drive_axes, deviation_axes) = pyplot.subplots(2, 1, figsize=(8, 5), sharex=True)
+    codes = np.arange(16)
+    ideal = all_levels() - VREF[0]
+    drive_axes.plot(codes, ideal, color="grey", linewidth=1, label="ideal, plus or minus (level less 0.9 V)")
+    drive_axes.plot(codes, -ideal, color="grey", linewidth=1)
+    for frame, colour in zip((0, 1), ("tab:blue", "tab:red")):
+        for moment, shift, marker in (("start", -0.15, "o"), ("end", 0.15, "x")):
+            rows = drive[frame]
+            label = f"frame {frame}, {moment}"
+            drive_axes.plot(rows["code"] + shift, rows[moment], marker, markersize=4, markerfacecolor="none",
+                            color=colour, label=label)
+            deviation_axes.plot(rows["code"] + shift, (rows[moment] - rows["ideal"]) * 1e3, marker,
+                                markersize=4, markerfacecolor="none", color=colour, label=label)
+    deviation_axes.axhline(0, color="grey", linewidth=0.8)
+    drive_axes.set_ylabel("electrode less VCOM (V)")
+    deviation_axes.set_ylabel("drive less ideal (mV)")
+    deviation_axes.set_xlabel("code")
+    deviation_axes.set_xticks(range(16))
+    drive_axes.legend(loc="upper left", ncol=3)
+    drive_axes.set_title(f"Liquid crystal drive of a 240-row frame, model at {MODEL_CORNER}, "
+                         f"frames 0 and 1 at their start and end")
+    save(figure, "model_drive.png")
     return written
 
 
@@ -586,23 +833,21 @@ PLOTS = (
      "spec/loop/tt/loop_gain_LEVEL"),
     ("settle.png", "sense line after the full-scale step up and down at slow, tt and fast", "settle",
      "spec/settle/CORNER/settle_wave.txt"),
+    ("model_agreement.png", f"electrode error of the codes frames against the written level, model and "
+     f"transistors at {MODEL_CORNER}", "model_agreement",
+     f"spec/model/{MODEL_CORNER}/model_codes.txt and spec/model/{MODEL_CORNER}/codes/codes.txt"),
+    ("model_drive.png", f"electrode less VCOM against code in frames 0 and 1 of a 240-row frame, model at "
+     f"{MODEL_CORNER}", "model", f"spec/model/{MODEL_CORNER}/model_frame.txt"),
 )
 
 
-def fill_template(template, table, sentence):
+def fill_template(template, texts):
+    """The template with each marker line replaced by its text; every marker stands alone exactly once."""
     lines = template.splitlines()
-    for marker in (FIGURES_MARKER, RUN_MARKER):
+    for marker in texts:
         if sum(line.strip() == marker for line in lines) != 1:
             raise ValueError(f"the template must hold the line {marker} exactly once")
-    filled = []
-    for line in lines:
-        if line.strip() == FIGURES_MARKER:
-            filled.append(table.rstrip("\n"))
-        elif line.strip() == RUN_MARKER:
-            filled.append(sentence)
-        else:
-            filled.append(line)
-    return "\n".join(filled) + "\n"
+    return "\n".join(texts[line.strip()].rstrip("\n") if line.strip() in texts else line for line in lines) + "\n"
 
 
 def plot_readme(run_name, channel, sources):
@@ -655,17 +900,27 @@ def build(run, out, commit=None):
         "loop": read_loop(folder),
         "settle": read_settle(folder),
         "source": {bench: row_source(config, folder, bench) for bench in ("codes", "mismatch", "loop", "settle")},
+        "model": read_model(folder),
     }
+    data["source"]["model"] = "model"
+    data["source"]["model_agreement"] = f"model and {simulated_netlist(config, folder, 'model')}"
     limits = {
         "electrode_error": named_row(config, "electrode_error"),
         "mismatch": mismatch_row,
         "loop": named_row(config, "loop_phase_margin"),
         "settle": named_row(config, "readback_settling"),
+        "agreement": named_row(config, "model_agreement"),
     }
+    supplies, supply_titles = corner_supplies(config)
     template = out / TEMPLATE
     if not template.is_file():
         raise FileNotFoundError(f"{template} is missing")
-    text = fill_template(template.read_text(), markdown_table(lines, corner_titles(configs.values())), sentence)
+    text = fill_template(template.read_text(), {
+        RUN_MARKER: sentence,
+        FIGURES_MARKER: markdown_table(lines, corner_titles(configs.values())),
+        POWER_MARKER: power_table(read_power(folder, supplies), supply_titles, data["source"]["codes"]),
+        MODEL_MARKER: model_tables(data["model"], simulated_netlist(config, folder, "model")),
+    })
 
     plots = out / PLOT_FOLDER
     plots.mkdir(parents=True, exist_ok=True)

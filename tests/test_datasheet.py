@@ -1,14 +1,24 @@
 import json
+import re
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from meas.amp import loop_figures
 from meas.codes import CODE_ORDER
-from meas.datasheet import (configuration_rows, corner_cell, corner_titles, displayed_phase, fill_template,
-                            limit_text, load_configuration, read_codes, read_mismatch, read_printed, row_source,
-                            spread, split_where, written_codes)
-from meas.levels import frame_targets
+from meas.datasheet import (PARAMETER_DESCRIPTIONS, configuration_rows, corner_cell, corner_supplies, corner_titles,
+                            displayed_phase, drive_frames, fill_template, limit_text, load_configuration,
+                            model_frames, model_tables, parameter_unit, power_table, read_codes, read_mismatch,
+                            read_model, read_parameters, read_power, read_printed, row_source, spread, split_where,
+                            written_codes)
+from meas.levels import frame_targets, level
+
+# codes runs of the whole channel at the three corners, and a model bench's run at tt; model_frame.txt
+# keeps the first 16 rows of each frame, which hold every code
+CASES = Path(__file__).parent / "cases" / "datasheet"
+CHANNEL_SV = Path(__file__).parents[1] / "model" / "channel.sv"
 
 CHANNEL_CELLS = ["segment_selector", "c2c_dac", "column_amp", "pixel", "bias_level_shift"]
 
@@ -254,10 +264,224 @@ def test_displayed_phase_meets_the_margin():
 
 
 def test_template_markers():
-    template = "# title\n\n@RUN@\n\ntext\n\n@FIGURES@\n"
-    filled = fill_template(template, "| a |\n", "From the run.")
-    assert filled == "# title\n\nFrom the run.\n\ntext\n\n| a |\n"
+    template = "# title\n\n@RUN@\n\ntext\n\n@FIGURES@\n\n@POWER@\n@MODEL@\n"
+    texts = {"@RUN@": "From the run.", "@FIGURES@": "| a |\n", "@POWER@": "| p |\n", "@MODEL@": "| m |\n"}
+    filled = fill_template(template, texts)
+    assert filled == "# title\n\nFrom the run.\n\ntext\n\n| a |\n\n| p |\n| m |\n"
     with pytest.raises(ValueError):
-        fill_template("# title\n@RUN@\n", "| a |\n", "From the run.")
+        fill_template("# title\n@RUN@\n@FIGURES@\n@MODEL@\n", texts)
     with pytest.raises(ValueError):
-        fill_template("@RUN@\n@FIGURES@\n@FIGURES@\n", "| a |\n", "From the run.")
+        fill_template("@RUN@\n@FIGURES@\n@FIGURES@\n@POWER@\n@MODEL@\n", texts)
+    # a marker inside a sentence is not a marker line
+    with pytest.raises(ValueError):
+        fill_template("@RUN@\n@FIGURES@\nsee @POWER@\n@MODEL@\n", texts)
+
+
+# supply currents
+
+CORNERS_TOML = {
+    "slow": {"name": "slow", "vdd": 4.5, "temp": 0, "params": {"vddl": 1.62}},
+    "tt": {"name": "tt", "vdd": 5.0, "temp": 27, "params": {"vddl": 1.8}},
+    "fast": {"name": "fast", "vdd": 5.5, "temp": 70, "params": {"vddl": 1.98}},
+}
+
+
+def test_corner_supplies():
+    supplies, titles = corner_supplies({"name": "chan", "corners": CORNERS_TOML})
+    assert supplies == {"slow": (4.5, 1.62), "tt": (5.0, 1.8), "fast": (5.5, 1.98)}
+    assert titles["tt"] == "tt (vdda 5.0 V, vddl 1.8 V, 27 C)"
+    corners = {name: dict(corner) for name, corner in CORNERS_TOML.items()}
+    corners["fast"]["params"] = {}
+    with pytest.raises(ValueError):
+        corner_supplies({"name": "chan", "corners": corners})
+    del corners["slow"]
+    with pytest.raises(ValueError):
+        corner_supplies({"name": "chan", "corners": corners})
+
+
+def write_supply(folder, corner, vdda_a, vddl_a, vddp_line_a, vddp_blank_a):
+    run = folder / "spec" / "codes" / corner
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "codes_supply.txt").write_text(f"vdda_a vddl_a\n{vdda_a} {vddl_a}\n")
+    lines = ["frame electrode vcom vdac_sample vdac_writeoff follower_a vddp_line_a vddp_blank_a"]
+    for frame, (line, blank) in enumerate(zip(vddp_line_a, vddp_blank_a)):
+        lines.append(f"{frame} 0.95 0.9 0.95 0.95 4e-7 {line} {blank}")
+    (run / "codes.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_power_of_the_codes_runs():
+    supplies, _ = corner_supplies({"name": "chan", "corners": CORNERS_TOML})
+    power = read_power(CASES, supplies)
+    tt = power["tt"]
+    assert tt["vdda_ua"] == pytest.approx(14.9321) and tt["vddl_ua"] == pytest.approx(0.0118602)
+    assert tt["channel_uw"] == pytest.approx(14.9321 * 5.0 + 0.0118602 * 1.8)
+    assert power["slow"]["channel_uw"] == pytest.approx(14.4511 * 4.5 + 0.00980225 * 1.62)
+    # the frame that draws the most: frame 1 in a line, frame 3 in blanking
+    assert tt["vddp_line_ua"] == pytest.approx(7.19633)
+    assert tt["vddp_blank_ua"] == pytest.approx(71.5668)
+    assert power["fast"]["vddp_line_ua"] == pytest.approx(9.08034)
+
+
+def test_power_known_answer(tmp_path):
+    supplies = {"slow": (4.5, 1.62), "tt": (5.0, 1.8), "fast": (5.5, 1.98)}
+    # the worst frame in either order
+    write_supply(tmp_path, "slow", -10e-6, -1e-6, [-2e-6, -9e-6, -3e-6], [-80e-6, -70e-6, -60e-6])
+    write_supply(tmp_path, "tt", -10e-6, -1e-6, [-3e-6, -9e-6, -2e-6], [-60e-6, -70e-6, -80e-6])
+    write_supply(tmp_path, "fast", -20e-6, -2e-6, [-2e-6, -2e-6, -2e-6], [-50e-6, -50e-6, -50e-6])
+    power = read_power(tmp_path, supplies)
+    assert power["slow"]["channel_uw"] == pytest.approx(45 + 1.62)
+    assert power["tt"]["channel_uw"] == pytest.approx(50 + 1.8)
+    assert power["fast"]["channel_uw"] == pytest.approx(110 + 3.96)
+    for corner in ("slow", "tt"):
+        assert power[corner]["vddp_line_ua"] == pytest.approx(9)
+        assert power[corner]["vddp_blank_ua"] == pytest.approx(80)
+    assert power["tt"]["vdda_ua"] == pytest.approx(10) and power["tt"]["vddl_ua"] == pytest.approx(1)
+
+    table = power_table(power, {corner: corner for corner in supplies}, "schematic")
+    assert "| channel power, vdda plus vddl | uW | 46.62 | 51.8 | 114 |" in table
+    assert "| vddp current over the transfer's blanking line | uA | 80 | 80 | 50 |" in table
+    assert "outside the channel_power row" in table
+
+
+def test_power_sign_and_missing_input(tmp_path):
+    supplies = {"slow": (4.5, 1.62), "tt": (5.0, 1.8), "fast": (5.5, 1.98)}
+    for corner in supplies:
+        write_supply(tmp_path, corner, -10e-6, -1e-6, [-2e-6], [-80e-6])
+    read_power(tmp_path, supplies)
+
+    # a supply that takes current in is a wrong sign
+    write_supply(tmp_path, "fast", 10e-6, -1e-6, [-2e-6], [-80e-6])
+    with pytest.raises(ValueError):
+        read_power(tmp_path, supplies)
+    write_supply(tmp_path, "fast", -10e-6, -1e-6, [2e-6], [-80e-6])
+    with pytest.raises(ValueError):
+        read_power(tmp_path, supplies)
+
+    run = tmp_path / "spec" / "codes" / "fast"
+    (run / "codes_supply.txt").write_text("vdda_a vddl_a\n-1e-5 -1e-6\n-1e-5 -1e-6\n")
+    with pytest.raises(ValueError):
+        read_power(tmp_path, supplies)
+    (run / "codes_supply.txt").write_text("vdda_a vddl_a\n-1e-5\n")
+    with pytest.raises(ValueError):
+        read_power(tmp_path, supplies)
+    (run / "codes_supply.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        read_power(tmp_path, supplies)
+
+
+# the model
+
+def test_parameter_units():
+    assert parameter_unit("vref3") == "V"
+    assert parameter_unit("dac_offset_mv") == "mV"
+    assert parameter_unit("dac_offset_slope_mv_per_v") == "mV/V"
+    assert parameter_unit("droop_low_mv_per_ms") == "mV/ms"
+    assert parameter_unit("amp_gain_high_db") == "dB"
+    assert parameter_unit("dac_weight_msb") == ""
+    assert parameter_unit("transfer_memory") == ""
+
+
+def test_every_model_parameter_has_a_description():
+    names = re.findall(r'name == "(\w+)"', CHANNEL_SV.read_text())
+    assert len(names) > 20
+    assert set(names) == set(PARAMETER_DESCRIPTIONS)
+
+
+def test_read_parameters(tmp_path):
+    parameters = read_parameters(CASES / "spec" / "model" / "tt" / "model_parameters.txt")
+    assert len(parameters) == 27
+    assert list(parameters)[:2] == ["vref0", "vref1"]
+    assert parameters["dac_weight_msb"] == pytest.approx(0.497353454)
+    assert parameters["write_step_low_mv"] == pytest.approx(-1.63998609)
+
+    path = tmp_path / "model_parameters.txt"
+    with pytest.raises(FileNotFoundError):
+        read_parameters(path)
+    for garbled in ("", "dac_weight_msb\n", "dac_weight_msb 0.5 0.25\n", "dac_weight_msb half\n",
+                    "dac_weight_msb nan\n", "dac_weight_msb 0.5\ndac_weight_msb 0.5\n", "dac_weight_quarter 0.25\n"):
+        path.write_text(garbled)
+        with pytest.raises(ValueError):
+            read_parameters(path)
+
+
+def model_codes_table(offsets_mv):
+    table = codes_table(offsets_mv)
+    table["vdac_writeoff"] = table["electrode"].copy()
+    return table
+
+
+def test_model_frames_difference_sign():
+    model = model_codes_table(np.full(17, 3.0))
+    transistors = codes_table(np.linspace(-4, 4, 17))
+    frames = model_frames(model, transistors)
+    assert list(frames["code"][:4]) == [0, 15, 0, 14]
+    assert frames["level"][1] == pytest.approx(2.85) and frames["level"][3] == pytest.approx(2.75)
+    assert frames["model_mv"] == pytest.approx(np.full(17, 3.0), abs=1e-6)
+    assert frames["difference_mv"][0] == pytest.approx(7.0, abs=1e-6)
+    assert frames["difference_mv"][16] == pytest.approx(-1.0, abs=1e-6)
+
+    # the transistors shown against the other vcom
+    transistors["vcom"] = 3.8 - transistors["vcom"]
+    with pytest.raises(ValueError):
+        model_frames(model, transistors)
+
+
+def test_model_of_the_case_run():
+    model = read_model(CASES)
+    frames = model["frames"]
+    assert frames["model_mv"][0] == pytest.approx((0.9463187 - 0.95) * 1e3)
+    assert frames["transistor_mv"][0] == pytest.approx((0.944354 - 0.95) * 1e3)
+    assert frames["difference_mv"][0] == pytest.approx((0.9463187 - 0.944354) * 1e3)
+    assert np.max(np.abs(frames["difference_mv"])) < 5
+
+    drive = model["drive"]
+    # frame 0 row 9 holds code 15 against the low vcom, frame 1 row 6 against the high one
+    assert drive[0]["start"][9] == pytest.approx(2.8500539 - 0.9)
+    assert drive[0]["ideal"][9] == pytest.approx(1.95)
+    assert drive[1]["end"][6] == pytest.approx(0.9435347 - 2.9)
+    assert drive[1]["ideal"][6] == pytest.approx(-1.95)
+
+    text = model_tables(model, "schematic")
+    assert "| dac_weight_msb | 0.497353 |  | share of vhi - vlo given by code bit 1 |" in text
+    assert "| droop_high_mv_per_ms | -0.348859 | mV/ms |" in text
+    assert "| 1 | 15 | 2.850 | +0.55 | +1.17 | -0.62 |" in text
+    assert len([line for line in text.splitlines() if re.match(r"\| \d+ \| \d+ \|", line)]) == 17
+
+
+def test_model_inputs_must_be_there(tmp_path):
+    for name in ("model_parameters.txt", "model_codes.txt", "model_frame.txt", "codes/codes.txt"):
+        folder = tmp_path / name.replace("/", "_")
+        shutil.copytree(CASES, folder)
+        (folder / "spec" / "model" / "tt" / name).unlink()
+        with pytest.raises(FileNotFoundError):
+            read_model(folder)
+
+
+def frame_rows(frames, vcoms, codes=range(16), offset_mv=0.0):
+    rows = {"frame": [], "row": [], "code": [], "vcom": [], "electrode_start": [], "electrode_end": []}
+    for frame, vcom in zip(frames, vcoms):
+        for row, code in enumerate(codes):
+            target = level(code) if vcom < 1.5 else 3.8 - level(code)
+            for key, value in (("frame", frame), ("row", row), ("code", code), ("vcom", vcom),
+                               ("electrode_start", target + offset_mv * 1e-3),
+                               ("electrode_end", target + offset_mv * 1e-3 - 0.002)):
+                rows[key].append(value)
+    return {key: np.array(values, dtype=float) for key, values in rows.items()}
+
+
+def test_drive_of_two_frames():
+    drive = drive_frames(frame_rows((0, 1), (0.9, 2.9), offset_mv=1.0))
+    assert drive[0]["start"][15] == pytest.approx(1.951)
+    assert drive[0]["end"][15] == pytest.approx(1.949)
+    assert drive[1]["start"][15] == pytest.approx(-1.949)
+    assert drive[1]["ideal"][0] == pytest.approx(-0.05)
+    assert drive[0]["ideal"][3] == pytest.approx(level(3) - 0.9)
+
+    with pytest.raises(ValueError):
+        drive_frames(frame_rows((0,), (0.9,)))
+    with pytest.raises(ValueError):
+        drive_frames(frame_rows((0, 2), (0.9, 2.9)))
+    with pytest.raises(ValueError):
+        drive_frames(frame_rows((0, 1), (0.9, 2.9), codes=range(15)))
+    with pytest.raises(ValueError):
+        drive_frames(frame_rows((0, 1), (0.9, 0.9)))
