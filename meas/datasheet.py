@@ -813,7 +813,7 @@ def draw_plots(data, limits, out):
     deviation_axes.set_ylabel("drive less ideal (mV)")
     deviation_axes.set_xlabel("code")
     deviation_axes.set_xticks(range(16))
-    drive_axes.legend(loc="upper left", ncol=3)
+    drive_axes.legend(loc="lower left", ncol=2, fontsize=7)
     drive_axes.set_title(f"Liquid crystal drive of a 240-row frame, model at {MODEL_CORNER}, "
                          f"frames 0 and 1 at their start and end")
     save(figure, "model_drive.png")
