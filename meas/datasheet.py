@@ -26,6 +26,9 @@ FIGURES_MARKER = "@FIGURES@"
 RUN_MARKER = "@RUN@"
 POWER_MARKER = "@POWER@"
 MODEL_MARKER = "@MODEL@"
+LAYOUT_MARKER = "@LAYOUT@"
+PENDING_MARKER = "@PENDING@"
+PENDING_LIST = Path("signoff/pending")
 TEMPLATE = "datasheet.md.in"
 PLOT_FOLDER = "datasheet"
 MISMATCH_CORNER = "slow"
@@ -650,6 +653,53 @@ def model_tables(model, source, corner=MODEL_CORNER):
 
 # plots
 
+# drawn blocks and the sequencer's flow
+
+def layout_table(configs, folders, flow):
+    """Area of each drawn block from its configuration's report, and the sequencer's from the flow."""
+    lines = ["| block | area (um2) | source |", "|---|---|---|"]
+    for folder in folders:
+        if configs[folder.name]["kind"] != "analog":
+            continue
+        figures = read_report(folder / "report.json").get("figures", {})
+        found = [name for name in figures if name.endswith(".area_um2")]
+        if len(found) != 1:
+            raise ValueError(f"{folder.name}: {len(found)} area figures in its report, expected 1")
+        block = found[0].split(".")[0]
+        lines.append(f"| {block} | {float(figures[found[0]]):.6g} | drawn and extracted, {folder.name} configuration |")
+    for name in ("core_area_um2", "cells"):
+        if name not in flow:
+            raise ValueError(f"the flow bench printed no {name}")
+    lines.append(f"| sequencer | {flow['core_area_um2']:.6g} | core of the OpenROAD flow, "
+                 f"{int(flow['cells'])} sky130_fd_sc_hd cells with taps |")
+    return "\n".join(lines)
+
+
+def read_flow(folder):
+    runs = sorted((Path(folder) / "spec" / "flow").glob("*/command.log"))
+    if len(runs) != 1:
+        raise FileNotFoundError(f"expected one run of the flow bench under {folder}/spec/flow, found {len(runs)}")
+    return read_printed(runs[0])
+
+
+def pending_text(path):
+    """The pending list as a table; an empty list is said in a sentence."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        words = line.split(None, 1)
+        if len(words) != 2:
+            raise ValueError(f"{path}: the line {line.strip()!r} has no reason")
+        rows.append(f"| {words[0]} | {words[1].strip()} |")
+    if not rows:
+        return "signoff/pending was empty at this run: every row of the specification was met."
+    return "\n".join(["| item | reason |", "|---|---|"] + rows)
+
+
 def rule(spec, key):
     if key not in spec:
         raise ValueError(f"row {spec['name']} has no {key}")
@@ -920,6 +970,8 @@ def build(run, out, commit=None):
         FIGURES_MARKER: markdown_table(lines, corner_titles(configs.values())),
         POWER_MARKER: power_table(read_power(folder, supplies), supply_titles, data["source"]["codes"]),
         MODEL_MARKER: model_tables(data["model"], simulated_netlist(config, folder, "model")),
+        LAYOUT_MARKER: layout_table(configs, order, read_flow(folder)),
+        PENDING_MARKER: pending_text(root / PENDING_LIST),
     })
 
     plots = out / PLOT_FOLDER

@@ -10,7 +10,8 @@ from meas.amp import loop_figures
 from meas.codes import CODE_ORDER
 from meas.datasheet import (PARAMETER_DESCRIPTIONS, configuration_rows, corner_cell, corner_supplies, corner_titles,
                             displayed_phase, drive_frames, fill_template, limit_text, load_configuration,
-                            model_frames, model_tables, parameter_unit, power_table, read_codes, read_mismatch,
+                            layout_table, model_frames, model_tables, parameter_unit, pending_text, power_table,
+                            read_codes, read_mismatch,
                             read_model, read_parameters, read_power, read_printed, row_source, spread, split_where,
                             written_codes)
 from meas.levels import frame_targets, level
@@ -485,3 +486,40 @@ def test_drive_of_two_frames():
         drive_frames(frame_rows((0, 1), (0.9, 2.9), codes=range(15)))
     with pytest.raises(ValueError):
         drive_frames(frame_rows((0, 1), (0.9, 0.9)))
+
+
+# drawn blocks and the pending list
+
+def test_layout_table_reads_each_drawn_block_and_the_flow(tmp_path):
+    for name, area in (("column_amp", 60619.1), ("pixel", 432.64)):
+        (tmp_path / name).mkdir()
+        report = {"verdict": "SIGNOFF PASS", "checks": [], "figures": {f"{name}.area_um2": area, f"{name}.wiring_fF": 3}}
+        (tmp_path / name / "report.json").write_text(json.dumps(report))
+    configs = {"column_amp": {"kind": "analog"}, "pixel": {"kind": "analog"}, "chan": {"kind": "models"}}
+    folders = [tmp_path / "chan", tmp_path / "column_amp", tmp_path / "pixel"]
+    table = layout_table(configs, folders, {"core_area_um2": 8381.79, "cells": 489})
+    assert "| column_amp | 60619.1 |" in table and "| pixel | 432.64 |" in table
+    assert "| sequencer | 8381.79 |" in table and "489 sky130_fd_sc_hd cells" in table
+    with pytest.raises(ValueError):
+        layout_table(configs, folders, {"cells": 489})
+
+
+def test_layout_table_needs_one_area_a_block(tmp_path):
+    (tmp_path / "pixel").mkdir()
+    (tmp_path / "pixel" / "report.json").write_text(json.dumps({"verdict": "x", "checks": [], "figures": {}}))
+    with pytest.raises(ValueError):
+        layout_table({"pixel": {"kind": "analog"}}, [tmp_path / "pixel"], {"core_area_um2": 1, "cells": 1})
+
+
+def test_pending_text(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("iseline:spec:droop        the droop is 25 mV\nfault_x    not built yet\n")
+    assert pending_text(path).splitlines()[2:] == ["| iseline:spec:droop | the droop is 25 mV |",
+                                                   "| fault_x | not built yet |"]
+    path.write_text("")
+    assert "was empty" in pending_text(path)
+    path.write_text("lonely\n")
+    with pytest.raises(ValueError):
+        pending_text(path)
+    with pytest.raises(FileNotFoundError):
+        pending_text(tmp_path / "missing")
