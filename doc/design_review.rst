@@ -183,15 +183,17 @@ names the part of the work that will bring the cover.
        slice does (0.4 uA diode, about 0.41 uA in the follower).
      - Row preset_loop_phase_margin, at least 55 degrees, at every corner.
 
-Status of the covers in the CI run of commit cbca5fc (2026-12-23, `bash .ci/run` on a clean clone,
-exit 0), with column_amp and the pixel extracted from their layouts. Run there and met at every corner that
-their rows name: the codes bench (findings 2, 4, 11, 16, 19), the mismatch bench with 30 fixed seeds at slow
-(3, 15), the column_cap rows (5, 18), the droop bench (9), the loop bench with preset_loop_phase_margin (10,
-20), the settle bench (1), the electrode_hold bench (13) and the powerup bench (8); the planted faults
-transfer_pmos_gate_xf and row_phases_ungated were caught. In the pixel's configuration DRC, LVS, the
-pixel_switch_error row (16) and the planted fault follower_well_tap_vss (17) passed; in the column
-amplifier's, DRC, LVS and amp_loop_phase_margin passed. The Icarus bench ran and passed, 12464 checks (6, 12,
-14). Not run in CI, because no row of the channel uses them: the dac bench (2), the shifters bench (7, 8)
-and the amp bench, which were run with `signoff sim` at the corners and crossings named in their notes.
-Run outside CI and recorded in their notes: the second mismatch draw of 100 samples (15), the crossings (7),
-the rail comparison (4). Open: the logic bench around the model (6), which stands in signoff/pending.
+Status of the covers in the CI run of commit 56a7270 (2026-12-23, `bash .ci/run` on a clean clone,
+exit 0, SIGNOFF PASS for all three configurations), with column_amp and the pixel extracted from their
+layouts. Run there and met at every corner that their rows name: the codes bench (findings 2, 4, 11, 16,
+19), the mismatch bench with 30 fixed seeds at slow (3, 15), the column_cap rows (5, 18), the droop bench
+(9), the loop bench with preset_loop_phase_margin (10, 20), the settle bench (1), the electrode_hold bench
+(13), the powerup bench (8), and the logic bench around the channel model, 13830 checks with no failure
+and no unknown output after reset (6, 7, 11, 12, 14). The planted faults transfer_pmos_gate_xf,
+row_phases_ungated, write_pmos_on_read_line and inversion_out_of_step were caught. In the pixel's
+configuration DRC, LVS, the pixel_switch_error row (16) and the planted fault follower_well_tap_vss (17)
+passed; in the column amplifier's, DRC, LVS and amp_loop_phase_margin passed. Not run in CI, because no
+row of the channel uses them: the dac bench (2) and the shifters bench (7, 8), which were run with
+`signoff sim` at the corners and crossings named in their notes. Run outside CI and recorded in their
+notes: the second mismatch draw of 100 samples (15), the crossings (7), the rail comparison (4). No cover
+is open.

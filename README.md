@@ -35,13 +35,12 @@ on their extracted netlists.
 
 ## Results
 
-Every figure below is from one run: `bash .ci/run` on a clean clone of commit cbca5fc, 2026-12-23,
-48 minutes on 8 cores (signoff 1.6c, ngspice 45), exit 0. Its verdicts: SIGNOFF PASS for
-signoff/column_amp.toml and signoff/pixel.toml, and SIGNOFF OPEN for signoff/iseline.toml, where every
-row with a figure is met and the five rows of parts not built yet (model_agreement, logic_bench,
-logic_reset, flow_violations, flow_slack) stand in `signoff/pending`, which CI prints. The planted
-faults were each caught: transfer_pmos_gate_xf (droop) and row_phases_ungated (powerup_phases_off) in
-the channel's configuration, follower_well_tap_vss (LVS) in the pixel's.
+Every figure below is from one run: `bash .ci/run` on a clean clone of commit 56a7270, 2026-12-23,
+40 minutes on 8 cores (signoff 1.6c, ngspice 45, Icarus Verilog 13.0, OpenROAD 26Q2), exit 0.
+Its verdicts: SIGNOFF PASS for signoff/iseline.toml, signoff/column_amp.toml and
+signoff/pixel.toml, every binding row of the specification met. signoff/pending was empty. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), was made from that run by `make datasheet` and gives every row at
+every corner, the supply currents, the model's fitted parameters and the plots.
 
 | row | limit | netlist | slow (4.5 V, 0 C) | tt (5.0 V, 27 C) | fast (5.5 V, 70 C) |
 |---|---|---|---|---|---|
@@ -55,6 +54,11 @@ the channel's configuration, follower_well_tap_vss (LVS) in the pixel's.
 | loop_phase_margin: least of three codes | at least 55 deg | extracted | 77.38 deg | 71.54 deg | 63.92 deg |
 | droop: C2 over 5.6 ms at 70 C | at most 20 mV | extracted | 4.51 mV | 5.02 mV | 5.60 mV |
 | channel_power: pixels and row drivers excluded | at most 100 uW | extracted | | 74.68 uW | |
+| model_agreement: model against transistors, worst of 17 frames | at most 5 mV | model | | 1.965 mV | |
+| logic_bench: failures in 13830 checks | 0 | logic | | 0 | |
+| logic_reset: outputs unknown after reset | 0 | logic | | 0 | |
+| flow_violations: routing DRC, antenna, unrouted, slew, cap, fanout | 0 | flow | | 0 | |
+| flow_slack: worst setup and hold at both corners, 5 % derate | at least 0 | flow | | 0.1556 ns | |
 | electrode_error_stretch (a stretch goal) | at most 10 mV | extracted | 5.18 mV | 7.36 mV | 9.36 mV |
 | follower_current_stretch (a stretch goal) | at most 0.5 uA | extracted | 0.407 uA | 0.416 uA | 0.435 uA |
 | column_write_cap, column_sense_cap (project rows) | within 5 % | extracted | | 1.020, 0.991 | |
@@ -69,17 +73,31 @@ the channel's configuration, follower_well_tap_vss (LVS) in the pixel's.
 
 Netlists: "extracted" is the channel with column_amp and the pixel as `signoff extract` reads them from
 their drawn layouts and the segment selector, the C-2C DAC and the bias and level-shift block as
-schematics; "layout" is the block alone, extracted, in its own configuration.
+schematics; "layout" is the block alone, extracted, in its own configuration; "model" is the channel
+model in Icarus, with its parameters fitted in the same run; "logic" is the sequencer's RTL in Icarus;
+"flow" is the sequencer through the kit's stock OpenROAD flow (sky130hd), timed at ss_100C_1v60 and
+ff_n40C_1v95.
 
-Figures that the codes bench prints without a limit of their own, in the same run (slow, tt, fast): the
-channel's vddp current averaged over the 22.4 us of a line, 6.25, 7.20 and 9.08 uA, and over the 22.4 us
-of blanking with its transfer, 74.6, 71.6 and 70.7 uA (each the largest of the 17 frames); channel_uw
-65.05, 74.68 and 85.89 uW; vdac at write off within 2.24, 3.35 and 4.71 mV of its level
-(doc/notes/dac-ladder-trim.md says why it grew with the drawn amplifier). signoff's own lines and
-values.csv label the channel's figures "schematic" or "configured"; the netlists folder of that run
+The model bench's own figures in the same run, all from the model at tt with its parameters fitted
+there: a worst codes error of 5.45 mV against the transistors' 7.36 mV, and over the 240-row frame with
+inversion, with the C1 hold and C2 droop of 70 C, a worst electrode error of 7.18 mV and a largest dc
+drive of the liquid crystal (the mean of electrode minus VCOM over the two sub-frames, for one code) of
+3.43 mV.
+
+Planted faults, each a patch under tests/faults/ that signoff applies to a copy of the project:
+transfer_pmos_gate_xf (droop), row_phases_ungated (powerup_phases_off), write_pmos_on_read_line
+(model_agreement) and inversion_out_of_step (logic_bench) in the channel's configuration, and
+follower_well_tap_vss (LVS) in the pixel's. Each was caught in that run. One more patch, live_sink_replica_bias, is a
+listed miss in tests/faults/misses.md: the live row's sink line serves program and transfer alike, so
+the follower cancels the slip and no row catches it (doc/notes/model-planted-fault.md).
+
+Figures that the codes bench prints without a limit of their own, in the same run, are in the
+datasheet's supply table (vdda, vddl and vddp at every corner). signoff's own lines and values.csv
+label the channel's figures "schematic" or "configured"; the netlists folder of the run
 (build/signoff/iseline/netlists) holds the column_amp and pixel netlists that the runs used, each headed
 "extracted by Magic". Not run in CI, because no row of the channel uses them: the pixel_steps, dac, amp
-and shifters benches (pixel_steps runs in the pixel's configuration).
+and shifters benches (pixel_steps runs in the pixel's configuration; the model bench runs amp.sp and its
+own DAC and pixel decks).
 
 Runs made outside CI, each recorded in its note under doc/notes/ with its command:
 
@@ -88,7 +106,8 @@ Runs made outside CI, each recorded in its note under doc/notes/ with its comman
 - each block's shortest bench at five crossings of process, supply, temperature and passives
   (crossings.md, `make crossings`);
 - the codes bench with the column's rail RC against ideal rails (column-rail-drop.md);
-- power-up with vddp ahead of vdda before the row lines were gated on vddp (powerup-vddp-first.md).
+- power-up with vddp ahead of vdda before the row lines were gated on vddp (powerup-vddp-first.md);
+- the codes bench under the sink-bias slip that no row catches (model-planted-fault.md).
 
 ## Drawn blocks
 
@@ -96,6 +115,9 @@ Runs made outside CI, each recorded in its note under doc/notes/ with its comman
 |---|---|---|---|
 | pixel | layout/pixel.tcl, with a 2 x 2 tile at the 20 um pitch | 400 um2 at pitch; 432.64 um2 in signoff's figure, the 20.8 um square of the cell, whose n-well ring reaches 0.4 um into each neighbour's, where the two merge | signoff/pixel.toml |
 | column_amp | layout/column_amp.tcl, input pairs common-centroid with dummies, folding sources and summing mirror interdigitated | 60619 um2 (signoff's figure) | signoff/column_amp.toml |
+
+The sequencer is not drawn by hand: the flow bench takes rtl/sequencer.sv through the kit's stock
+OpenROAD flow (flow/config.mk), and its area and cell count are in the datasheet.
 
 The pixel pitch is 20 um, set by the drawn tile: C1 and C2 are 6.6 x 18 um cap_mim_m3_1 (about 245 fF
 each), C1's top plate is on vss towards the electrode, the follower sits in its own p-well in a deep
@@ -110,19 +132,37 @@ electrode between the extremes both ways, with their table:
 
     make && signoff sim signoff/iseline.toml codes --corner tt
 
-It takes about 20 minutes on one core with the extracted column_amp (19 minutes in the CI run above)
+It takes 12 to 20 minutes on one core with the extracted column_amp (12 minutes in the CI run above)
 and leaves the table of frames, with each frame's electrode, VCOM and vdac at the end of sample and at
 write off, in `build/signoff/iseline.sim.codes/spec/codes/tt/codes.txt`.
 
-The tests, as CI runs them on a fresh machine (apt and pip installs, build, pytest, the sequencer's
-Icarus bench, then the whole sign-off):
+The channel model against the transistors, with the parameters fitted at the corner and a 240-row
+frame with inversion on the model (12 minutes at tt in the CI run above, most of it the codes deck):
+
+    make && signoff sim signoff/iseline.toml model --corner tt
+
+The sequencer's logic bench and reset test (Icarus), and its OpenROAD flow (about 2 minutes on 2
+cores, into build/flow):
+
+    make test-logic
+    make flow
+
+The tests, as CI runs them on a fresh machine (apt and pip installs, build, pytest, the logic bench,
+then the whole sign-off):
 
     bash .ci/run
 
-Both need `signoff`, the project's sign-off tool, together with ngspice 45 with d_cosim, Icarus
-Verilog, Magic (which draws the layouts and which signoff uses to extract them) and the sky130A PDK
-under `$PDK_ROOT`; `make pictures` also needs KLayout. Only a run that ends in SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+The datasheet and its plots from a finished run (RUN is its build/signoff folder, and COMMIT names the
+run's commit where that folder lies in no clean clone):
+
+    make datasheet RUN=../ci-clone/build/signoff
+
+These need `signoff`, the project's sign-off tool, together with ngspice 45 with d_cosim, Icarus
+Verilog, Magic (which draws the layouts and which signoff uses to extract them), KLayout, OpenROAD and
+Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`;
+`make datasheet` also needs matplotlib. Only a run that ends in SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its
+reason.
 
 ## Layout of the repository
 
@@ -131,8 +171,10 @@ off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with
 | cells/ | the five analog blocks, one SPICE subcircuit a file |
 | layout/ | Magic Tcl scripts of the drawn pixel and column amplifier, and the picture script |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks, the column, the channel top level, the bench stimulus and the crossings configuration |
-| meas/ | measurements in Python, run after each deck |
-| tests/ | pytest tests of the measurements, the sequencer's Icarus bench, the planted faults' patches (tests/faults/) |
+| model/ | the real-number SystemVerilog model of the channel |
+| flow/ | the sequencer's OpenROAD flow configuration, its SDC and the scripts of the flow's last step |
+| benches/ | ngspice decks, the column, the channel top level, the bench stimulus, the crossings configuration, and the model's Icarus benches |
+| meas/ | measurements in Python, run after each deck, the command benches (model, logic, flow) and the datasheet generator |
+| tests/ | pytest tests of the measurements, the logic bench (logic_tb.sv), the planted faults' patches and the listed misses (tests/faults/) |
 | signoff/ | the locked limits, the channel's configuration, the pixel's and the column amplifier's, and the pending list |
-| doc/ | the design review table, interfaces, design notes (doc/notes/) and layout pictures (doc/layout/) |
+| doc/ | the datasheet (generated from doc/datasheet.md.in) and its plots (doc/datasheet/), the design review table, interfaces, design notes (doc/notes/) and layout pictures (doc/layout/) |
