@@ -297,8 +297,9 @@ metal5 carries the electrode over a light shield.
   bounds its path to every register at 10 ns, so the integrator releases it from a pclk register or
   adds a synchroniser. A release that lands late costs at most one count, because only fb_rep and the
   first synchroniser stages leave their reset value at the first edge.
-- VCOM must follow pol within the transfer's first microsecond after the toggle, while every transfer
-  switch conducts.
+- VCOM must settle at its new level after pol toggles and before the transfer switches open, 14 us
+  later, because every follower holds its electrode while VCOM moves. The benches drive VCOM with
+  20 ns edges.
 - The reference bus is modelled as one channel's share of a bus that serves 320 columns (10 kohm and
   2 pF to each reference). A stiffer bus only helps.
 - The pixel's sink current is mirrored from ibias; every figure assumes 1 uA.
@@ -309,8 +310,9 @@ The pending list of the run named above, which CI prints:
 
 signoff/pending was empty at this run: every row of the specification was met.
 
-The dac, amp, shifters and pixel_steps benches run in no row of the channel's configuration, so CI
-does not run them there (pixel_steps runs in the pixel's configuration). The codes bench was not run at
+The dac, shifters and pixel_steps benches run in no row of the channel's configuration, so CI does
+not run them there (pixel_steps runs in the pixel's configuration, and the model bench runs the amp
+bench's deck and its own DAC and pixel decks). The codes bench was not run at
 the crossings of supply, temperature and passives, where each block's shortest bench was run once
 outside CI (doc/notes/crossings.md). The DAC's C-2C trim assumes 40 fF on vdac, against the 57 fF of
 the drawn amplifier's input, and was not retrimmed (doc/notes/dac-ladder-trim.md). The noise of the
