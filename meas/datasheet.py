@@ -17,6 +17,7 @@ from meas.levels import VREF, all_levels, electrode_target, frame_targets
 from meas.mismatch import NAMES as MISMATCH_NAMES
 from meas.settle import (FINAL_BEFORE_WRITE_OFF, PROGRAM_LENGTH, READBACK_DELAY, check_full_scale, final_levels,
                          rising_edges)
+from meas.spice_run import FIGURE_LINE, parse_figures
 
 CORNERS = ("slow", "tt", "fast")
 # benches whose figures come from no netlist of the blocks
@@ -378,22 +379,14 @@ def read_printed(path):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
-    printed = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise ValueError(f"{path}: unread line {line.strip()!r}")
-        name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise ValueError(f"{path}: {name} = {word} is not a number") from None
-        if name in printed or not np.isfinite(value):
-            raise ValueError(f"{path}: {name} is printed twice or is not finite")
-        printed[name] = value
-    return printed
+    text = path.read_text()
+    unread = [line.strip() for line in text.splitlines() if line.strip() and not FIGURE_LINE.match(line)]
+    if unread:
+        raise ValueError(f"{path}: unread line {unread[0]!r}")
+    try:
+        return parse_figures(text)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
 
 
 def read_mismatch(folder, samples, corner=MISMATCH_CORNER):

@@ -1,21 +1,20 @@
 """The channel model's fit from block runs at the corner, and the model against the transistors."""
 
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from meas.amp import gain_db, read_complex
+from meas.amp import LEVELS, gain_db, read_complex
 from meas.codes import CODE_ORDER, frame_errors
 from meas.data import read_columns, read_table, report
 from meas.droop import DROOP_SPAN, SETTLE, crossings
 from meas.droop import load as load_droop
 from meas.levels import VREF, electrode_target, level
+from meas.logic import run
 from meas.spice_run import (compose, require, run_measure, run_ngspice, set_temperature,
                             signoff_env)
 
-LEVELS = (0.95, 1.9, 2.85)
 LEVEL_NAMES = ("low", "middle", "high")
 HOLD_TEMP = 70
 CELL_FOLDER = Path("cells")
@@ -147,14 +146,10 @@ def write_parameters(path, parameters):
 def run_icarus(folder, top, bench, arguments):
     image = folder / f"{top}.vvp"
     sources = [str(Path(source).resolve()) for source in (*SOURCES, bench)]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *sources],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise RuntimeError(f"iverilog {top}: {compiled.stderr.strip()[-300:]}")
-    ran = subprocess.run(["vvp", "-n", image.name, *arguments], cwd=folder, capture_output=True, text=True)
-    (folder / f"{top}.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0 or "$finish called" not in ran.stdout + ran.stderr:
-        raise RuntimeError(f"vvp {top} did not finish: {(ran.stdout + ran.stderr).strip()[-300:]}")
+    run(["iverilog", "-g2012", "-s", top, "-o", str(image), *sources], folder, f"{top}.compile.log")
+    text = run(["vvp", "-n", image.name, *arguments], folder, f"{top}.log")
+    if "$finish called" not in text:
+        raise RuntimeError(f"vvp {top} did not finish, see {folder / f'{top}.log'}")
 
 
 def frame_figures(table):

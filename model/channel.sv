@@ -228,13 +228,14 @@ module channel_model #(
 
   // that row's frame buffer: preset through the replica, then the loop through its follower
   always @(wr, rd, fb_rep, fb_sen, vdac) begin
-    if (!wr || write_row < 0 || write_row >= ROWS) begin
-    end else if (rd && fb_sen && !fb_rep) begin
-      c1[write_row] = vdac + amp_error(vdac);
-      settled[write_row] = 1'b1;
-    end else if (fb_rep && !fb_sen) begin
-      c1[write_row] = vdac - 1e-3 * preset_margin_mv;
-      settled[write_row] = 1'b0;
+    if (wr && write_row >= 0 && write_row < ROWS) begin
+      if (rd && fb_sen && !fb_rep) begin
+        c1[write_row] = vdac + amp_error(vdac);
+        settled[write_row] = 1'b1;
+      end else if (fb_rep && !fb_sen) begin
+        c1[write_row] = vdac - 1e-3 * preset_margin_mv;
+        settled[write_row] = 1'b0;
+      end
     end
   end
 
