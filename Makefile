@@ -7,13 +7,13 @@ all: $(BUILD)/sequencer.vvp $(BUILD)/sequencer_model.spice $(BUILD)/sc_hd.spice 
 
 # d_cosim loads the image by name, so the model line carries its absolute path. d_cosim cannot take
 # back a step: with its default 1 ns delay it cuts the analog step back to each output edge, and a
-# later convergence cut then asks Icarus to run backwards. A delay above the decks' 10 ns maximum
-# step lets every output go out directly, 12 ns after its pclk edge.
+# later convergence cut then asks Icarus to run backwards. A delay above the decks' 40 ns maximum
+# step lets every output go out directly, 50 ns after its pclk edge.
 $(BUILD)/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv | $(BUILD)
 	$(IVERILOG) -g2012 -s sequencer_cosim -o $@ $^
 
 $(BUILD)/sequencer_model.spice: $(BUILD)/sequencer.vvp
-	printf '.model seq_logic d_cosim simulation="ivlng" delay=12n sim_args=["%s"]\n' "$(abspath $<)" > $@
+	printf '.model seq_logic d_cosim simulation="ivlng" delay=50n sim_args=["%s"]\n' "$(abspath $<)" > $@
 
 # the kit's standard cells for the sequencer's output buffers, from wherever PDK_ROOT puts the kit
 $(BUILD)/sc_hd.spice: | $(BUILD)

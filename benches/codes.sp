@@ -28,7 +28,7 @@ vcode3 code3_s 0 0
 .control
 set num_threads=1
 save electrode vcom xchan.vdac xchan.write xchan.sense vdda#branch vddl#branch vddp#branch v.xchan.xcol.vfollow#branch
-tran 10n 782u
+tran 10n 782u 0 40n
 echo "frame electrode vcom vdac_sample vdac_writeoff follower_a vddp_line_a vddp_blank_a" > codes.txt
 let k = 0
 while k < 17

@@ -13,7 +13,7 @@ vcode3 code3_s 0 pwl(0 {vddl} {t0+2*frame-5u} {vddl} {t0+2*frame-5u+tr} 0)
 .control
 set num_threads=1
 save electrode vcom
-tran 10n 155u
+tran 10n 155u 0 40n
 echo "frame electrode vcom" > mismatch.txt
 let k = 0
 while k < 3

@@ -100,7 +100,7 @@ let k = 0
 while k < 16
   alterparam code = $&k
   reset
-  tran 10n 17.45u
+  tran 10n 17.45u 0 40n
   meas tran vd find v(vdac) at=17.4u
   meas tran vs find v(sense) at=17.4u
   echo "$&k $&vd $&vs" >> model_dac.txt

@@ -112,7 +112,7 @@ xchan vref0 vref1 vref2 vref3 vref4 ibias enable pclk hsync vsync rst_n code0 co
 set num_threads=1
 save vdda vddp vddl enable electrode vcom vdda#branch vddp#branch vddl#branch
 save xchan.pre xchan.rd xchan.rd_b xchan.fb_sen xchan.fb_sen_b xchan.xf xchan.xf_b xchan.wr xchan.wr_b
-tran 10n 266u
+tran 10n 266u 0 40n
 wrdata powerup.txt v(vdda) v(vddp) v(vddl) v(enable) i(vdda) i(vddp) i(vddl) v(xchan.pre) v(xchan.rd) v(xchan.rd_b) v(xchan.fb_sen) v(xchan.fb_sen_b) v(xchan.xf) v(xchan.xf_b) v(xchan.wr) v(xchan.wr_b) v(electrode) v(vcom)
 .endc
 .end
