@@ -1,6 +1,6 @@
 import pytest
 
-from meas.electrode_hold import error_with_hold
+from meas.codes_hold import error_with_hold
 from meas.spice_run import (compose, log_faults, parse_figures, require, run_measure, run_ngspice,
                             set_temperature)
 

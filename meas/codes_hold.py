@@ -1,3 +1,9 @@
+"""The codes bench: the codes deck at the corner, and the droop deck's C1 hold at 70 C beside it.
+
+One bench runs both, so that electrode_error_with_hold judges their sum without a second run of the
+codes deck, the longest deck of the channel.
+"""
+
 from pathlib import Path
 
 from meas.spice_run import (compose, require, run_measure, run_ngspice, set_temperature,
@@ -29,7 +35,8 @@ def main():
     codes_folder = folder / "codes"
     deck = compose(CODES_DECK.read_text(), [header.resolve(), netlist.resolve()], CODES_DECK.parent, CELL_FOLDER)
     run_ngspice(deck, codes_folder, "codes")
-    (codes_error,) = require(run_measure("meas.codes", codes_folder), ["error_max_mv"])
+    figures = run_measure("meas.codes", codes_folder)
+    (codes_error,) = require(figures, ["error_max_mv"])
 
     # hold deck at 70 C with the corner's process and supply
     hold_folder = folder / "hold"
@@ -40,7 +47,8 @@ def main():
     run_ngspice(deck, hold_folder, "hold")
     hold, hold_lower_gmin = require(run_measure("meas.droop", hold_folder), ["c1_hold_mv", "c1_hold_mv_gmin16"])
 
-    print(f"codes_error_mv = {codes_error:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     print(f"c1_hold_mv = {hold:.4f}")
     print(f"c1_hold_gmin16_mv = {hold_lower_gmin:.4f}")
     print(f"error_with_hold_mv = {error_with_hold(codes_error, hold, hold_lower_gmin):.4f}")
