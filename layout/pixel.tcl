@@ -227,8 +227,10 @@ via1 $x_el $b
 mos sink nfet $x_sink $y_s 0.42 4
 set a [expr {$y_s - 0.155}]
 set b [expr {$y_s - 0.555}]
+# no guard above nsink: no metal1 runs within 6 um of it there, and a vss line beside it cannot screen
+# the metal2 column lines that cross it. It would add about 2.3 fF to nsink, which one generator
+# drives in every row at transfer.
 line [expr {$y_s + 0.33}] nsink
-line [expr {$y_s + 0.75}]
 mcon $x_sink [expr {$y_s + 0.33}]
 mcon [expr {$x_sink + 2.145}] $a
 stub [expr {$x_sink + 2.05}] $x_fs_upper $a
@@ -259,9 +261,15 @@ rect m2 0.15 0 7.15 $pitch
 label_at c1 m2 $x_c1 [expr {$y_w - 0.5}]
 label_at fs m2 $x_fs [expr {$y_r + 1.5}]
 
-# metal4 plane on vss over the whole pixel, apart from the electrode's island over C2
+# metal4 plane on vss over the whole pixel, apart from the electrode's island over C2. The cut around
+# the island stays 1.1 um inside the electrode's edge, so that no light passes both metal4 and metal5;
+# the plane covers the ends of C2's top plate instead
+set el_inset 0.8
+set cut_bottom [expr {$el_inset + 1.1}]
+set cut_top [expr {$pitch - $el_inset - 1.1}]
+set cut_gap 0.65
 rect m4 0 0 $pitch $pitch
-clear m4 10.245 0.515 17.755 19.425
+clear m4 10.245 $cut_bottom 17.755 $cut_top
 clear m4 8.41 [expr {$y_i - 1.35}] 11.0 [expr {$y_i + 1.35}]
 
 # C1, top plate on vss; its bottom plate is reached from below, so the generator's metal4 strip on
@@ -281,6 +289,9 @@ via2 $x_c1 [expr {$y_w - 0.55}]
 load pixel_c2 -silent
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 6.6 l 18}]
+# top-plate metal4 and its contacts end one gap inside the cut (the origin is C2's centre, y 9.97)
+clear m4 -4.0 -9.5 3.0 [expr {$cut_bottom + $cut_gap - 9.97}]
+clear m4 -4.0 [expr {$cut_top - $cut_gap - 9.97}] 3.0 9.5
 load pixel_draft -silent
 at 14.73 9.97 14.73 9.97
 getcell pixel_c2 child 0 0
@@ -291,7 +302,7 @@ rect m4 8.86 [expr {$y_i - 0.9}] 11.0 [expr {$y_i + 0.9}]
 rect m3 9.75 0.77 10.5 19.17
 
 # electrode: metal5 mirror, down through the island to the transfer switches
-rect m5 0.8 0.8 [expr {$pitch - 0.8}] [expr {$pitch - 0.8}]
+rect m5 $el_inset $el_inset [expr {$pitch - $el_inset}] [expr {$pitch - $el_inset}]
 via4 9.99 $y_i
 via3 $x_el $y_i
 via2 $x_el $y_i
