@@ -367,7 +367,7 @@ def written_codes(targets):
 def read_codes(folder):
     codes = {}
     for corner in CORNERS:
-        table = read_table(Path(folder) / "spec" / "codes" / corner / "codes.txt", FRAME_COLUMNS)
+        table = read_table(Path(folder) / "spec" / "codes" / corner / "codes" / "codes.txt", FRAME_COLUMNS)
         targets = frame_targets(table, CODE_ORDER)
         codes[corner] = {"code": written_codes(targets), "electrode": table["electrode"],
                          "error_mv": (table["electrode"] - targets) * 1e3}
@@ -477,7 +477,7 @@ def corner_supplies(config):
 def read_power(folder, supplies):
     power = {}
     for corner in CORNERS:
-        run = Path(folder) / "spec" / "codes" / corner
+        run = Path(folder) / "spec" / "codes" / corner / "codes"
         supply = read_table(run / "codes_supply.txt", ("vdda_a", "vddl_a"))
         if supply["vdda_a"].size != 1:
             raise ValueError(f"{run / 'codes_supply.txt'} holds {supply['vdda_a'].size} rows, expected one")

@@ -192,7 +192,7 @@ def test_written_codes_swing_between_the_extremes():
 
 def write_codes(folder, corner, offsets_mv):
     table = codes_table(offsets_mv)
-    run = folder / "spec" / "codes" / corner
+    run = folder / "spec" / "codes" / corner / "codes"
     run.mkdir(parents=True)
     lines = ["frame electrode vcom vdac_sample vdac_writeoff follower_a vddp_line_a vddp_blank_a"]
     for frame in range(17):
@@ -209,7 +209,7 @@ def test_codes_error_sign_and_missing_corner(tmp_path):
     assert codes["tt"]["error_mv"] == pytest.approx(offsets, abs=1e-3)
     assert codes["fast"]["code"][1] == 15 and codes["fast"]["error_mv"][1] == pytest.approx(-7, abs=1e-3)
 
-    (tmp_path / "spec" / "codes" / "fast" / "codes.txt").unlink()
+    (tmp_path / "spec" / "codes" / "fast" / "codes" / "codes.txt").unlink()
     with pytest.raises(FileNotFoundError):
         read_codes(tmp_path)
 
@@ -301,7 +301,7 @@ def test_corner_supplies():
 
 
 def write_supply(folder, corner, vdda_a, vddl_a, vddp_line_a, vddp_blank_a):
-    run = folder / "spec" / "codes" / corner
+    run = folder / "spec" / "codes" / corner / "codes"
     run.mkdir(parents=True, exist_ok=True)
     (run / "codes_supply.txt").write_text(f"vdda_a vddl_a\n{vdda_a} {vddl_a}\n")
     lines = ["frame electrode vcom vdac_sample vdac_writeoff follower_a vddp_line_a vddp_blank_a"]
@@ -358,7 +358,7 @@ def test_power_sign_and_missing_input(tmp_path):
     with pytest.raises(ValueError):
         read_power(tmp_path, supplies)
 
-    run = tmp_path / "spec" / "codes" / "fast"
+    run = tmp_path / "spec" / "codes" / "fast" / "codes"
     (run / "codes_supply.txt").write_text("vdda_a vddl_a\n-1e-5 -1e-6\n-1e-5 -1e-6\n")
     with pytest.raises(ValueError):
         read_power(tmp_path, supplies)
