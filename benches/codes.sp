@@ -25,8 +25,12 @@ vcode2 code2_s 0 pwl(0 0
 + {t0+9*frame-5u} 0 {t0+9*frame-5u+tr} {vddl})
 vcode3 code3_s 0 0
 
+* the xspice bridges of the sequencer cut trtol to 1 for the whole circuit; 2 keeps every electrode
+* figure within 0.03 mV of the 10 ns, trtol 1 run at tt and takes a fifth fewer steps
+.option klu
 .control
 set num_threads=1
+set xtrtol=2
 save electrode vcom xchan.vdac xchan.write xchan.sense vdda#branch vddl#branch vddp#branch v.xchan.xcol.vfollow#branch
 tran 10n 782u 0 40n
 echo "frame electrode vcom vdac_sample vdac_writeoff follower_a vddp_line_a vddp_blank_a" > codes.txt

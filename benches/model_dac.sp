@@ -92,8 +92,12 @@ cw_sense_near sense 0 0.65p
 xpixel write_far sense_far electrode wr wr_b rd rd_b xf xf_b nsink vddp 0 pixel
 clc electrode 0 10f
 
+* the xspice bridges of the sequencer cut trtol to 1 for the whole circuit; 2 keeps every electrode
+* figure within 0.03 mV of the 10 ns, trtol 1 run at tt and takes a fifth fewer steps
+.option klu
 .control
 set num_threads=1
+set xtrtol=2
 save vdac sense
 echo "code vdac sense" > model_dac.txt
 let k = 0

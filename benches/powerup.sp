@@ -108,8 +108,12 @@ cpush_sink xchan.xbias.q_sink vdda 2f
 xchan vref0 vref1 vref2 vref3 vref4 ibias enable pclk hsync vsync rst_n code0 code1 code2 code3
 + vbp0 vbp1 vbp2 vbp3 electrode pol vdda vddp vddl 0 channel
 
+* the xspice bridges of the sequencer cut trtol to 1 for the whole circuit; 2 keeps every electrode
+* figure within 0.03 mV of the 10 ns, trtol 1 run at tt and takes a fifth fewer steps
+.option klu
 .control
 set num_threads=1
+set xtrtol=2
 save vdda vddp vddl enable electrode vcom vdda#branch vddp#branch vddl#branch
 save xchan.pre xchan.rd xchan.rd_b xchan.fb_sen xchan.fb_sen_b xchan.xf xchan.xf_b xchan.wr xchan.wr_b
 tran 10n 266u 0 40n
