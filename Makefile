@@ -69,9 +69,11 @@ datasheet:
 	@test -n "$(RUN)" || { echo "make datasheet needs RUN, the build/signoff folder of a finished sign-off run" >&2; exit 1; }
 	python3 -m meas.datasheet "$(RUN)" $(if $(COMMIT),--commit "$(COMMIT)")
 
-# the sequencer through the kit's stock OpenROAD flow, timed at its slow and fast corners
+# the sequencer through the kit's stock OpenROAD flow, timed at its slow and fast corners; its
+# report_power at the typical corner is written into flow/sequencer_power.txt, which the codes
+# bench reads for the sequencer's share of the channel power and the flow bench checks
 flow:
-	python3 -m meas.flow $(BUILD)/flow
+	python3 -m meas.flow $(BUILD)/flow --write flow/sequencer_power.txt
 
 $(BUILD):
 	mkdir -p $@

@@ -7,17 +7,31 @@
 
 xseq pclk hsync vsync rst_n code0 code1 code2 code3 vbp0 vbp1 vbp2 vbp3
 + sel0_l sel1_l sel2_l sel3_l b0_l b1_l b2_l rst_l fbrep_l fbsen_l pre_l wr_l rd_l xf_l sink_l pol
-+ vddl vss sequencer_cosim
++ vddl_sequencer vss sequencer_cosim
 
 xbias ibias enable sel0_l sel1_l sel2_l sel3_l b0_l b1_l b2_l rst_l fbrep_l fbsen_l pre_l wr_l rd_l xf_l sink_l
 + sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b b0 b1 b2 b0_b b1_b b2_b rst rst_b
 + fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b wr wr_b rd rd_b xf xf_b nsink nsink_g
-+ ibn ibp vsink vdda vddp vddl vss bias_level_shift
++ ibn_bias ibp vsink vdda_shared vdda_code vddp_row vddl_shifters vss bias_level_shift
 
-xsel vref0 vref1 vref2 vref3 vref4 sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b vlo vhi vdda vss segment_selector
-xdac vlo vhi b0 b1 b2 b0_b b1_b b2_b rst rst_b vdac vdda vss c2c_dac
-xamp vdac sense write fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b ibn ibp vsink vdda vss column_amp
-xcol write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g vddp vss column
+xsel vref0 vref1 vref2 vref3 vref4 sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b vlo vhi vdda_selector vss segment_selector
+xdac vlo vhi b0 b1 b2 b0_b b1_b b2_b rst rst_b vdac vdda_dac vss c2c_dac
+xamp vdac sense write fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b ibn ibp vsink vdda_amplifier vss column_amp
+xcol write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g vddp_column vss column
+
+* supply probes: the current that each block draws reads positive. The bias cell's code-bit gates
+* (vdda_code) and its ibn leg are the strip's, the rest of its vdda is shared; its vddp is the
+* row-driver slice and the sink-bias generator; the column's vddp is the pixels'
+vprobe_selector vdda vdda_selector 0
+vprobe_dac vdda vdda_dac 0
+vprobe_amplifier vdda vdda_amplifier 0
+vprobe_code vdda vdda_code 0
+vprobe_shared vdda vdda_shared 0
+vprobe_bias_leg ibn_bias ibn 0
+vprobe_row vddp vddp_row 0
+vprobe_column vddp vddp_column 0
+vprobe_shifters vddl vddl_shifters 0
+vprobe_sequencer vddl vddl_sequencer 0
 
 * estimated routing between the blocks, 16 phase lines of about 300 um
 cw_sel0 sel0 vss 30f

@@ -28,6 +28,9 @@ vcode3 code3_s 0 0
 .control
 set num_threads=1
 save electrode vcom xchan.vdac xchan.write xchan.sense vdda#branch vddl#branch vddp#branch v.xchan.xcol.vfollow#branch
+save v.xchan.vprobe_selector#branch v.xchan.vprobe_dac#branch v.xchan.vprobe_amplifier#branch
++ v.xchan.vprobe_code#branch v.xchan.vprobe_shared#branch v.xchan.vprobe_bias_leg#branch vprobe_reference#branch
++ v.xchan.vprobe_row#branch v.xchan.vprobe_column#branch v.xchan.vprobe_shifters#branch v.xchan.vprobe_sequencer#branch
 tran 10n 782u 0 40n
 echo "frame electrode vcom vdac_sample vdac_writeoff follower_a vddp_line_a vddp_blank_a" > codes.txt
 let k = 0
@@ -52,6 +55,49 @@ meas tran ia avg i(vdda) from=20u to=782u
 meas tran il avg i(vddl) from=20u to=782u
 echo "vdda_a vddl_a" > codes_supply.txt
 echo "$&ia $&il" >> codes_supply.txt
+
+* block currents for the power partition, averaged over windows: 0 with enable low before the first
+* line, then in each frame 1 the line, 2 the blanking with its transfer, 3 the idle end of the blanking
+echo "frame window from to selector dac amplifier code shared bias_leg reference row column shifters sequencer vdda vddp vddl" > codes_power.txt
+let k = -1
+let w = 0
+let from = 0.1u
+let to = 0.45u
+while k < 17
+  meas tran a1 avg v.xchan.vprobe_selector#branch from=$&from to=$&to
+  meas tran a2 avg v.xchan.vprobe_dac#branch from=$&from to=$&to
+  meas tran a3 avg v.xchan.vprobe_amplifier#branch from=$&from to=$&to
+  meas tran a4 avg v.xchan.vprobe_code#branch from=$&from to=$&to
+  meas tran a5 avg v.xchan.vprobe_shared#branch from=$&from to=$&to
+  meas tran a6 avg v.xchan.vprobe_bias_leg#branch from=$&from to=$&to
+  meas tran a7 avg vprobe_reference#branch from=$&from to=$&to
+  meas tran a8 avg v.xchan.vprobe_row#branch from=$&from to=$&to
+  meas tran a9 avg v.xchan.vprobe_column#branch from=$&from to=$&to
+  meas tran a10 avg v.xchan.vprobe_shifters#branch from=$&from to=$&to
+  meas tran a11 avg v.xchan.vprobe_sequencer#branch from=$&from to=$&to
+  meas tran sa avg i(vdda) from=$&from to=$&to
+  meas tran sp avg i(vddp) from=$&from to=$&to
+  meas tran sl avg i(vddl) from=$&from to=$&to
+  echo "$&k $&w $&from $&to $&a1 $&a2 $&a3 $&a4 $&a5 $&a6 $&a7 $&a8 $&a9 $&a10 $&a11 $&sa $&sp $&sl" >> codes_power.txt
+  let w = w + 1
+  if w = 4
+    let w = 1
+  end
+  if w = 1
+    let k = k + 1
+  end
+  let start = 20u + k * 44.8u
+  let from = start
+  let to = start + 22.4u
+  if w = 2
+    let from = start + 22.4u
+    let to = start + 44.8u
+  end
+  if w = 3
+    let from = start + 41.4u
+    let to = start + 44.4u
+  end
+end
 wrdata codes_wave.txt v(electrode) v(xchan.write) v(xchan.sense) v(xchan.vdac)
 .endc
 .end

@@ -64,7 +64,7 @@ xbsink sink_d vss vss vddl vddl sink_l sky130_fd_sc_hd__buf_2
 
 xdut ibias enable sel0_l sel1_l sel2_l sel3_l b0_l b1_l b2_l rst_l fbrep_l fbsen_l pre_l wr_l rd_l xf_l sink_l
 + sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b b0 b1 b2 b0_b b1_b b2_b rst rst_b
-+ fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b wr wr_b rd rd_b xf xf_b nsink nsink_g ibn ibp vsink vdda vddp vddl vss
++ fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b wr wr_b rd rd_b xf xf_b nsink nsink_g ibn ibp vsink vdda vdda vddp vddl vss
 + bias_level_shift
 
 * row lines

@@ -22,8 +22,9 @@ cb2 vref2 0 2p
 cb3 vref3 0 2p
 cb4 vref4 0 2p
 
-* bias reference, 1 uA into the channel
-ibias vdda ibias 1u
+* bias reference, 1 uA into the channel, drawn from vdda through a probe
+vprobe_reference vdda vdda_reference 0
+ibias vdda_reference ibias 1u
 cbias ibias 0 1p
 
 * 5 v enable from power control, after the supplies

@@ -62,7 +62,7 @@ xpc y c m2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 
 .subckt bias_level_shift ibias enable sel0_l sel1_l sel2_l sel3_l b0_l b1_l b2_l rst_l fbrep_l fbsen_l pre_l wr_l rd_l xf_l sink_l
 + sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b b0 b1 b2 b0_b b1_b b2_b rst rst_b
-+ fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b wr wr_b rd rd_b xf xf_b nsink nsink_g ibn ibp vsink vdda vddp vddl vss
++ fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b wr wr_b rd rd_b xf xf_b nsink nsink_g ibn ibp vsink vdda vdda_code vddp vddl vss
 
 * enable, both polarities on vdda
 xien enable en_b vdda vss bls_inv
@@ -95,34 +95,34 @@ xls_xf xf_l q_xf qb_xf vddl vlatch vss bls_shift
 xls_sink sink_l q_sink qb_sink vddl vlatch vss bls_shift
 
 * plain phases: x from q and x_b from qb, two matched stages each
-xa_sel0 q_sel0 ena g_sel0 vdda vss bls_nand2
-xi_sel0 g_sel0 sel0 vdda vss bls_inv
-xo_sel0 qb_sel0 ena_b h_sel0 vdda vss bls_nor2
-xj_sel0 h_sel0 sel0_b vdda vss bls_inv
-xa_sel1 q_sel1 ena g_sel1 vdda vss bls_nand2
-xi_sel1 g_sel1 sel1 vdda vss bls_inv
-xo_sel1 qb_sel1 ena_b h_sel1 vdda vss bls_nor2
-xj_sel1 h_sel1 sel1_b vdda vss bls_inv
-xa_sel2 q_sel2 ena g_sel2 vdda vss bls_nand2
-xi_sel2 g_sel2 sel2 vdda vss bls_inv
-xo_sel2 qb_sel2 ena_b h_sel2 vdda vss bls_nor2
-xj_sel2 h_sel2 sel2_b vdda vss bls_inv
-xa_sel3 q_sel3 ena g_sel3 vdda vss bls_nand2
-xi_sel3 g_sel3 sel3 vdda vss bls_inv
-xo_sel3 qb_sel3 ena_b h_sel3 vdda vss bls_nor2
-xj_sel3 h_sel3 sel3_b vdda vss bls_inv
+xa_sel0 q_sel0 ena g_sel0 vdda_code vss bls_nand2
+xi_sel0 g_sel0 sel0 vdda_code vss bls_inv
+xo_sel0 qb_sel0 ena_b h_sel0 vdda_code vss bls_nor2
+xj_sel0 h_sel0 sel0_b vdda_code vss bls_inv
+xa_sel1 q_sel1 ena g_sel1 vdda_code vss bls_nand2
+xi_sel1 g_sel1 sel1 vdda_code vss bls_inv
+xo_sel1 qb_sel1 ena_b h_sel1 vdda_code vss bls_nor2
+xj_sel1 h_sel1 sel1_b vdda_code vss bls_inv
+xa_sel2 q_sel2 ena g_sel2 vdda_code vss bls_nand2
+xi_sel2 g_sel2 sel2 vdda_code vss bls_inv
+xo_sel2 qb_sel2 ena_b h_sel2 vdda_code vss bls_nor2
+xj_sel2 h_sel2 sel2_b vdda_code vss bls_inv
+xa_sel3 q_sel3 ena g_sel3 vdda_code vss bls_nand2
+xi_sel3 g_sel3 sel3 vdda_code vss bls_inv
+xo_sel3 qb_sel3 ena_b h_sel3 vdda_code vss bls_nor2
+xj_sel3 h_sel3 sel3_b vdda_code vss bls_inv
 xa_b0 q_b0 ena g_b0 vdda vss bls_nand2
 xi_b0 g_b0 b0 vdda vss bls_inv
 xo_b0 qb_b0 ena_b h_b0 vdda vss bls_nor2
 xj_b0 h_b0 b0_b vdda vss bls_inv
-xa_b1 q_b1 ena g_b1 vdda vss bls_nand2
-xi_b1 g_b1 b1 vdda vss bls_inv
-xo_b1 qb_b1 ena_b h_b1 vdda vss bls_nor2
-xj_b1 h_b1 b1_b vdda vss bls_inv
-xa_b2 q_b2 ena g_b2 vdda vss bls_nand2
-xi_b2 g_b2 b2 vdda vss bls_inv
-xo_b2 qb_b2 ena_b h_b2 vdda vss bls_nor2
-xj_b2 h_b2 b2_b vdda vss bls_inv
+xa_b1 q_b1 ena g_b1 vdda_code vss bls_nand2
+xi_b1 g_b1 b1 vdda_code vss bls_inv
+xo_b1 qb_b1 ena_b h_b1 vdda_code vss bls_nor2
+xj_b1 h_b1 b1_b vdda_code vss bls_inv
+xa_b2 q_b2 ena g_b2 vdda_code vss bls_nand2
+xi_b2 g_b2 b2 vdda_code vss bls_inv
+xo_b2 qb_b2 ena_b h_b2 vdda_code vss bls_nor2
+xj_b2 h_b2 b2_b vdda_code vss bls_inv
 xa_rst q_rst ena g_rst vdda vss bls_nand2
 xi_rst g_rst rst vdda vss bls_inv
 xo_rst qb_rst ena_b h_rst vdda vss bls_nor2

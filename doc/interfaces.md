@@ -21,8 +21,9 @@ Port orders (exact):
   bias_level_shift  ibias enable sel0_l sel1_l sel2_l sel3_l b0_l b1_l b2_l rst_l fbrep_l fbsen_l pre_l wr_l rd_l xf_l sink_l
                     sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b b0 b1 b2 b0_b b1_b b2_b rst rst_b
                     fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b wr wr_b rd rd_b xf xf_b nsink nsink_g
-                    ibn ibp vsink vdda vddp vddl vss
-                    (*_l are 1.8 V active-high phases from kit sky130_fd_sc_hd buffers; x/x_b are 0/vdda and
+                    ibn ibp vsink vdda vdda_code vddp vddl vss
+                    (vdda_code supplies the 5 V gates of the code bits sel0..3, b1 and b2, which belong to the
+                     channel strip; their latches share the common phases' latch supply on vdda; *_l are 1.8 V active-high phases from kit sky130_fd_sc_hd buffers; x/x_b are 0/vdda and
                      vdda/0 when x is asserted; wr rd xf and their halves, nsink and nsink_g are the row-driver
                      slice on vddp; nsink = vsink while rd or sink is asserted, else vss (the live row);
                      nsink_g = vsink while sink is asserted, else vss (every other row); ibias: 1 uA pushed into
