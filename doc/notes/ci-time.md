@@ -1,0 +1,56 @@
+# CI time: the channel decks took four times the steps they needed
+
+## Seen
+
+CI took 40 to 55 minutes on 8 cores, about 270 CPU minutes, against the 30-minute aim, and would not
+have landed within 120 minutes on a 2-core machine. At commit 7d4829f the codes deck alone took
+12 min 19 s at tt (`signoff sim signoff/iseline.toml codes --corner tt`, 100,190 time points over its
+782 us), and CI ran it seven times: the codes bench and the electrode_hold bench at each corner and the
+model bench at tt. The 30 mismatch samples at slow and the model fault's rerun of the model bench made
+most of the rest.
+
+## Cause
+
+- The decks capped the step at 10 ns. The loops settle over microseconds and the phases switch a few
+  dozen times a line, so the cap, not the circuit, set most of the steps.
+- The sequencer's XSPICE bridges make ngspice cut trtol from 7 to 1 for the whole circuit, which
+  tightens the truncation-error control of every analog node as well.
+- The electrode_hold bench ran the whole codes deck again at each corner only to add the C1 hold of
+  the droop deck, which takes 7 s.
+
+The extraction was not the cost: the same three-frame deck took 114 s with the extracted column_amp
+and 108 s with its schematic. Generating pclk inside the co-simulation instead of from a d_osc gave
+the same number of steps and the same time, so the clock edges do not set the steps either.
+
+## Fix
+
+- The channel decks (codes, mismatch, powerup, model_dac) cap the step at 40 ns, and the sequencer's
+  outputs leave d_cosim 50 ns after their pclk edge, so that the delay still exceeds the largest step
+  (see the Makefile). The settle deck keeps its 5 ns step, because a 40 ns cap moved its readback
+  figure by 0.17 mV.
+- Every deck with the sequencer sets `xtrtol=2` and solves with KLU.
+- The codes bench is one command (meas/codes_hold.py) that runs the codes deck at the corner and the
+  droop deck at 70 C, and prints the codes figures together with error_with_hold_mv, so the
+  electrode_hold bench is gone and its row reads codes.error_with_hold_mv.
+
+## Runs
+
+Each figure at tt before (7d4829f) and after (dffba13), `signoff sim signoff/iseline.toml BENCH
+--corner tt`, extracted column_amp and pixel:
+
+| bench | figure | before | after |
+|---|---|---|---|
+| codes | error_max_mv | 7.36 | 7.37 |
+| codes | every frame's electrode | | within 0.04 mV of before |
+| codes | error_with_hold_mv | 8.28 (electrode_hold) | 8.29 |
+| settle | error_mv | 0.2269 | 0.2316 |
+| mismatch (nominal) | error_low, middle, high mV | -5.097, -5.33, 0.63 | -5.092, -5.33, 0.62 |
+| powerup | first_code_error_mv | 4.368 | 4.396 |
+| codes deck | time points | 100,190 | 36,689 |
+| codes bench | real time | 12 min 19 s | 3 min 26 s |
+
+Three-frame trials of the codes deck at tt, for the choice of each setting (electrode of each frame
+against the 10 ns, trtol 1 run): a 40 ns cap moved it by at most 0.011 mV and halved the steps; 100
+and 200 ns caps saved another fifth and a third but shift the phases by up to 0.2 us after their
+pclk edges; trtol 7 moved it by up to 0.22 mV, trtol 3 by 0.06 mV and trtol 2 by 0.03 mV; KLU saved
+about 15 % with no change beyond 0.004 mV.
