@@ -27,7 +27,6 @@ vcode3 code3_s 0 0
 
 * the xspice bridges of the sequencer cut trtol to 1 for the whole circuit; 2 keeps every electrode
 * figure within 0.03 mV of the 10 ns, trtol 1 run at tt and takes a fifth fewer steps
-.option klu
 .control
 set num_threads=1
 set xtrtol=2

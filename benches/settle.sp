@@ -13,7 +13,6 @@ vcode3 code3_s 0 0
 
 * the xspice bridges of the sequencer cut trtol to 1 for the whole circuit; 2 keeps the readback
 * within 0.005 mV of the trtol 1 run at tt. A 40 ns step moved it by 0.17 mV, so the 5 ns step stays.
-.option klu
 .control
 set num_threads=1
 set xtrtol=2

@@ -28,7 +28,10 @@ the same number of steps and the same time, so the clock edges do not set the st
   outputs leave d_cosim 50 ns after their pclk edge, so that the delay still exceeds the largest step
   (see the Makefile). The settle deck keeps its 5 ns step, because a 40 ns cap moved its readback
   figure by 0.17 mV.
-- Every deck with the sequencer sets `xtrtol=2` and solves with KLU.
+- Every deck with the sequencer sets `xtrtol=2`. KLU was tried as well and saved about 15 % on the
+  three-frame deck, but once the supply probes of the power partition were in the channel it stopped
+  the mismatch deck at 1 us with "timestep too small" on the column's vss rail, which Sparse solves;
+  the decks keep Sparse.
 - The codes bench is one command (meas/codes_hold.py) that runs the codes deck at the corner and the
   droop deck at 70 C, and prints the codes figures together with error_with_hold_mv, so the
   electrode_hold bench is gone and its row reads codes.error_with_hold_mv.
@@ -52,5 +55,4 @@ Each figure at tt before (7d4829f) and after (dffba13), `signoff sim signoff/ise
 Three-frame trials of the codes deck at tt, for the choice of each setting (electrode of each frame
 against the 10 ns, trtol 1 run): a 40 ns cap moved it by at most 0.011 mV and halved the steps; 100
 and 200 ns caps saved another fifth and a third but shift the phases by up to 0.2 us after their
-pclk edges; trtol 7 moved it by up to 0.22 mV, trtol 3 by 0.06 mV and trtol 2 by 0.03 mV; KLU saved
-about 15 % with no change beyond 0.004 mV.
+pclk edges; trtol 7 moved it by up to 0.22 mV, trtol 3 by 0.06 mV and trtol 2 by 0.03 mV.
