@@ -118,9 +118,10 @@ names the part of the work that will bring the cover.
      - C1 leakage over the 5.4 ms before transfer is not in the electrode error.
      - major
      - c1_hold_mv is measured with the write and sense lines running other rows' codes.
-     - droop bench, c1_hold_mv at 70 C, and the electrode_hold bench at every corner: the worst
-       codes error after transfer plus the hold of C1 over 5.4 ms at 70 C with the column lines
-       running the other rows' extreme codes. Row electrode_error_with_hold, at most 20 mV.
+     - droop bench, c1_hold_mv at 70 C, and the codes bench at every corner, which runs the droop
+       deck at 70 C beside the codes deck: the worst codes error after transfer plus the hold of C1
+       over 5.4 ms at 70 C with the column lines running the other rows' extreme codes. Row
+       electrode_error_with_hold, at most 20 mV.
    * - 14
      - The sequencer raised sink with rd at program, so all 239 unselected sinks of the column
        drew about 97 uA from vddp for 12.5 us of each line, about 87 mW for 320 columns.

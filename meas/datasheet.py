@@ -455,10 +455,18 @@ def read_settle(folder):
 POWER_ROWS = (
     ("vdda_ua", "vdda current", "uA"),
     ("vddl_ua", "vddl current", "uA"),
-    ("channel_uw", "channel power, vdda plus vddl", "uW"),
     ("vddp_line_ua", "vddp current over a line", "uA"),
     ("vddp_blank_ua", "vddp current over the transfer's blanking line", "uA"),
+    ("power_strip_uw", "strip's own power", "uW"),
+    ("power_shared_uw", "shared blocks, the channel's share", "uW"),
+    ("power_row_uw", "row drivers, the channel's share", "uW"),
+    ("power_sequencer_uw", "sequencer, the channel's share", "uW"),
+    ("channel_uw", "channel power, by the array's partition", "uW"),
+    ("channel_lone_uw", "lone channel, every shared block whole", "uW"),
 )
+# figures of the partition that the codes bench prints
+PARTITION = ("power_strip_uw", "power_shared_uw", "power_row_uw", "power_sequencer_uw", "channel_uw",
+             "channel_lone_uw")
 
 
 def corner_supplies(config):
@@ -474,7 +482,7 @@ def corner_supplies(config):
     return supplies, titles
 
 
-def read_power(folder, supplies):
+def read_power(folder):
     power = {}
     for corner in CORNERS:
         run = Path(folder) / "spec" / "codes" / corner / "codes"
@@ -482,10 +490,13 @@ def read_power(folder, supplies):
         if supply["vdda_a"].size != 1:
             raise ValueError(f"{run / 'codes_supply.txt'} holds {supply['vdda_a'].size} rows, expected one")
         table = read_table(run / "codes.txt", FRAME_COLUMNS)
-        vdd, vddl = supplies[corner]
         figures = {"vdda_ua": drawn_ua(supply["vdda_a"], f"vdda at {corner}"),
                    "vddl_ua": drawn_ua(supply["vddl_a"], f"vddl at {corner}")}
-        figures["channel_uw"] = figures["vdda_ua"] * vdd + figures["vddl_ua"] * vddl
+        printed = read_printed(run / "codes.post.log")
+        missing = [name for name in PARTITION if name not in printed]
+        if missing:
+            raise ValueError(f"{run / 'codes.post.log'} lacks {', '.join(missing)}")
+        figures.update({name: printed[name] for name in PARTITION})
         # the worst frame, since every frame is one line and one blanking line
         figures["vddp_line_ua"] = drawn_ua(table["vddp_line_a"], f"vddp in a line at {corner}")
         figures["vddp_blank_ua"] = drawn_ua(table["vddp_blank_a"], f"vddp in blanking at {corner}")
@@ -502,8 +513,12 @@ def power_table(power, titles, source):
               "The currents are those drawn from each supply in the codes bench, on the netlist "
               f"{source}. The vdda and vddl currents are averages over the whole run, and each vddp current "
               "is the average over a line or over the blanking line that holds the transfer, in the frame "
-              "that draws the most. vddp feeds the pixels and the row drivers and is outside the "
-              "channel_power row."]
+              "that draws the most. The power figures are the codes bench's own: the strip counted whole, "
+              "one 320th of the shared blocks' standing current and of the sink-bias generator, the row "
+              "drivers' static current for 240 rows over 320 columns, and the sequencer's typical power "
+              "from the flow's report, each over the array's sub-frame of 240 lines, one transfer and 9 "
+              "idle lines, with vdda, vddl and vddp's non-pixel current counted (note on channel power). "
+              "The lone channel counts every shared block whole."]
     return "\n".join(lines) + "\n"
 
 
@@ -954,14 +969,14 @@ def build(run, out, commit=None):
         "settle": named_row(config, "readback_settling"),
         "agreement": named_row(config, "model_agreement"),
     }
-    supplies, supply_titles = corner_supplies(config)
+    supply_titles = corner_supplies(config)[1]
     template = out / TEMPLATE
     if not template.is_file():
         raise FileNotFoundError(f"{template} is missing")
     text = fill_template(template.read_text(), {
         RUN_MARKER: sentence,
         FIGURES_MARKER: markdown_table(lines, corner_titles(configs.values())),
-        POWER_MARKER: power_table(read_power(folder, supplies), supply_titles, data["source"]["codes"]),
+        POWER_MARKER: power_table(read_power(folder), supply_titles, data["source"]["codes"]),
         MODEL_MARKER: model_tables(data["model"], simulated_netlist(config, folder, "model")),
         LAYOUT_MARKER: layout_table(configs, order, read_flow(folder)),
         PENDING_MARKER: pending_text(root / PENDING_LIST),

@@ -300,9 +300,12 @@ def test_corner_supplies():
         corner_supplies({"name": "chan", "corners": corners})
 
 
-def write_supply(folder, corner, vdda_a, vddl_a, vddp_line_a, vddp_blank_a):
+def write_supply(folder, corner, vdda_a, vddl_a, vddp_line_a, vddp_blank_a, channel_uw=60.0):
     run = folder / "spec" / "codes" / corner / "codes"
     run.mkdir(parents=True, exist_ok=True)
+    printed = {"power_strip_uw": channel_uw - 2, "power_shared_uw": 1.2, "power_row_uw": 0.3,
+               "power_sequencer_uw": 0.5, "channel_uw": channel_uw, "channel_lone_uw": 4 * channel_uw}
+    (run / "codes.post.log").write_text("".join(f"{name} = {value:g}\n" for name, value in printed.items()))
     (run / "codes_supply.txt").write_text(f"vdda_a vddl_a\n{vdda_a} {vddl_a}\n")
     lines = ["frame electrode vcom vdac_sample vdac_writeoff follower_a vddp_line_a vddp_blank_a"]
     for frame, (line, blank) in enumerate(zip(vddp_line_a, vddp_blank_a)):
@@ -311,12 +314,11 @@ def write_supply(folder, corner, vdda_a, vddl_a, vddp_line_a, vddp_blank_a):
 
 
 def test_power_of_the_codes_runs():
-    supplies, _ = corner_supplies({"name": "chan", "corners": CORNERS_TOML})
-    power = read_power(CASES, supplies)
+    power = read_power(CASES)
     tt = power["tt"]
     assert tt["vdda_ua"] == pytest.approx(14.9321) and tt["vddl_ua"] == pytest.approx(0.0118602)
-    assert tt["channel_uw"] == pytest.approx(14.9321 * 5.0 + 0.0118602 * 1.8)
-    assert power["slow"]["channel_uw"] == pytest.approx(14.4511 * 4.5 + 0.00980225 * 1.62)
+    assert tt["channel_uw"] == pytest.approx(63.59) and tt["channel_lone_uw"] == pytest.approx(250.2)
+    assert power["slow"]["power_strip_uw"] == pytest.approx(61.89)
     # the frame that draws the most: frame 1 in a line, frame 3 in blanking
     assert tt["vddp_line_ua"] == pytest.approx(7.19633)
     assert tt["vddp_blank_ua"] == pytest.approx(71.5668)
@@ -326,48 +328,56 @@ def test_power_of_the_codes_runs():
 def test_power_known_answer(tmp_path):
     supplies = {"slow": (4.5, 1.62), "tt": (5.0, 1.8), "fast": (5.5, 1.98)}
     # the worst frame in either order
-    write_supply(tmp_path, "slow", -10e-6, -1e-6, [-2e-6, -9e-6, -3e-6], [-80e-6, -70e-6, -60e-6])
-    write_supply(tmp_path, "tt", -10e-6, -1e-6, [-3e-6, -9e-6, -2e-6], [-60e-6, -70e-6, -80e-6])
-    write_supply(tmp_path, "fast", -20e-6, -2e-6, [-2e-6, -2e-6, -2e-6], [-50e-6, -50e-6, -50e-6])
-    power = read_power(tmp_path, supplies)
-    assert power["slow"]["channel_uw"] == pytest.approx(45 + 1.62)
-    assert power["tt"]["channel_uw"] == pytest.approx(50 + 1.8)
-    assert power["fast"]["channel_uw"] == pytest.approx(110 + 3.96)
+    write_supply(tmp_path, "slow", -10e-6, -1e-6, [-2e-6, -9e-6, -3e-6], [-80e-6, -70e-6, -60e-6], 40)
+    write_supply(tmp_path, "tt", -10e-6, -1e-6, [-3e-6, -9e-6, -2e-6], [-60e-6, -70e-6, -80e-6], 50)
+    write_supply(tmp_path, "fast", -20e-6, -2e-6, [-2e-6, -2e-6, -2e-6], [-50e-6, -50e-6, -50e-6], 70)
+    power = read_power(tmp_path)
+    assert power["slow"]["channel_uw"] == pytest.approx(40)
+    assert power["tt"]["channel_uw"] == pytest.approx(50)
+    assert power["fast"]["channel_lone_uw"] == pytest.approx(280)
     for corner in ("slow", "tt"):
         assert power[corner]["vddp_line_ua"] == pytest.approx(9)
         assert power[corner]["vddp_blank_ua"] == pytest.approx(80)
     assert power["tt"]["vdda_ua"] == pytest.approx(10) and power["tt"]["vddl_ua"] == pytest.approx(1)
 
     table = power_table(power, {corner: corner for corner in supplies}, "schematic")
-    assert "| channel power, vdda plus vddl | uW | 46.62 | 51.8 | 114 |" in table
+    assert "| channel power, by the array's partition | uW | 40 | 50 | 70 |" in table
     assert "| vddp current over the transfer's blanking line | uA | 80 | 80 | 50 |" in table
-    assert "outside the channel_power row" in table
+    assert "the strip counted whole" in table
+
+    # a codes run without the partition's figures, or with a garbled line, fails
+    printed = tmp_path / "spec" / "codes" / "tt" / "codes" / "codes.post.log"
+    printed.write_text("channel_uw = 50\n")
+    with pytest.raises(ValueError):
+        read_power(tmp_path)
+    printed.write_text("channel_uw = fifty\n")
+    with pytest.raises(ValueError):
+        read_power(tmp_path)
 
 
 def test_power_sign_and_missing_input(tmp_path):
-    supplies = {"slow": (4.5, 1.62), "tt": (5.0, 1.8), "fast": (5.5, 1.98)}
-    for corner in supplies:
+    for corner in ("slow", "tt", "fast"):
         write_supply(tmp_path, corner, -10e-6, -1e-6, [-2e-6], [-80e-6])
-    read_power(tmp_path, supplies)
+    read_power(tmp_path)
 
     # a supply that takes current in is a wrong sign
     write_supply(tmp_path, "fast", 10e-6, -1e-6, [-2e-6], [-80e-6])
     with pytest.raises(ValueError):
-        read_power(tmp_path, supplies)
+        read_power(tmp_path)
     write_supply(tmp_path, "fast", -10e-6, -1e-6, [2e-6], [-80e-6])
     with pytest.raises(ValueError):
-        read_power(tmp_path, supplies)
+        read_power(tmp_path)
 
     run = tmp_path / "spec" / "codes" / "fast" / "codes"
     (run / "codes_supply.txt").write_text("vdda_a vddl_a\n-1e-5 -1e-6\n-1e-5 -1e-6\n")
     with pytest.raises(ValueError):
-        read_power(tmp_path, supplies)
+        read_power(tmp_path)
     (run / "codes_supply.txt").write_text("vdda_a vddl_a\n-1e-5\n")
     with pytest.raises(ValueError):
-        read_power(tmp_path, supplies)
+        read_power(tmp_path)
     (run / "codes_supply.txt").unlink()
     with pytest.raises(FileNotFoundError):
-        read_power(tmp_path, supplies)
+        read_power(tmp_path)
 
 
 # the model

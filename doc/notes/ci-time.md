@@ -38,19 +38,21 @@ the same number of steps and the same time, so the clock edges do not set the st
 
 ## Runs
 
-Each figure at tt before (7d4829f) and after (dffba13), `signoff sim signoff/iseline.toml BENCH
---corner tt`, extracted column_amp and pixel:
+Each figure at tt before (7d4829f) and after (the Sparse solver, commit 0c579f7, with the power
+partition merged), `signoff sim signoff/iseline.toml BENCH --corner tt`, extracted column_amp and pixel:
 
 | bench | figure | before | after |
 |---|---|---|---|
-| codes | error_max_mv | 7.36 | 7.37 |
-| codes | every frame's electrode | | within 0.04 mV of before |
-| codes | error_with_hold_mv | 8.28 (electrode_hold) | 8.29 |
-| settle | error_mv | 0.2269 | 0.2316 |
-| mismatch (nominal) | error_low, middle, high mV | -5.097, -5.33, 0.63 | -5.092, -5.33, 0.62 |
-| powerup | first_code_error_mv | 4.368 | 4.396 |
-| codes deck | time points | 100,190 | 36,689 |
-| codes bench | real time | 12 min 19 s | 3 min 26 s |
+| codes | error_max_mv | 7.36 | 7.35 |
+| codes | every frame's electrode | | within 0.05 mV of before |
+| codes | error_with_hold_mv | 8.28 (electrode_hold) | 8.28 |
+| settle | error_mv | 0.2269 | SETTLE |
+| mismatch (nominal) | error_low, middle, high mV | -5.097, -5.33, 0.63 | -5.108, -5.31, 0.64 |
+| powerup | first_code_error_mv | 4.368 | 4.395 |
+| codes deck | time points | 100,190 | 36,749 |
+| codes deck | ngspice analysis time | about 12 min | 6 min 46 s |
+
+The mismatch deck at slow, one nominal run, took 1 min 49 s after the change.
 
 Three-frame trials of the codes deck at tt, for the choice of each setting (electrode of each frame
 against the 10 ns, trtol 1 run): a 40 ns cap moved it by at most 0.011 mV and halved the steps; 100
