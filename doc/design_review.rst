@@ -4,7 +4,7 @@ Design review
 The project's design review found the first ten faults below by calculation on the plan, before
 any circuit existed, and a second reading of the plan and the specification added three cases
 (11 to 13). The review of the first landing, on the schematic at every corner, added findings 14 to
-20. Each finding below gives its failing
+20, and the review of the drawn core and of the plan for the array added findings 21 to 30. Each finding below gives its failing
 case, its severity, the fix taken and the bench or run of this project that covers it. "Open"
 names the part of the work that will bring the cover.
 
@@ -183,6 +183,100 @@ names the part of the work that will bring the cover.
        column loads them, at the lowest, middle and highest codes, and biases the sink as the row
        slice does (0.4 uA diode, about 0.41 uA in the follower).
      - Row preset_loop_phase_margin, at least 55 degrees, at every corner.
+   * - 21
+     - The drawn column amplifier is 544.7 x 111.3 um, 27 pitches of the 20 um column; 320 of them
+       cannot sit beside the array.
+     - major
+     - Open. The column amplifier is to be redrawn into a 40 um strip, drivers alternating above
+       and below the array (architecture, section "Beyond the specification: the channel in its
+       array").
+     - Open: the amplifier at the pitch, the issue after this one, with a figure of the drawn width
+       against 40 um and every row on the new extraction.
+   * - 22
+     - The pixel's light shield was open: the metal4 cut around C2's via strip ran past the
+       electrode's edge, 12.7 um2 of the 2 x 2 tile with no metal from metal1 to metal5.
+     - major
+     - The metal4 cut lies 1.1 um inside the electrode and the vss plane covers the ends of C2's
+       top plate (note on the pixel's light shield).
+     - drawn bench in the pixel's configuration, row tile_open_area at most 0 um2; the planted
+       layout fault shield_cut_past_electrode reopens the cut and is caught by that row.
+   * - 23
+     - The row slice's sink-bias mirror had its sources on vddp and its gate from vdda, and no bench
+       swung a flat field or drew the array's supply current through a common impedance.
+     - major
+     - The sink-bias generator takes every vddp-side gate from a reference on vddp (note on the row
+       sink). The array transfer bench draws the channel's vddp and vdda currents, scaled by 319
+       more columns, through 0.8 ohm and 0.3 nH on vddp and on vss, with the load pixels holding
+       the inverted field of a flat image.
+     - array_transfer bench at every corner: rows array_electrode_error (at most 20 mV) and
+       array_vddp_headroom (at least 0.5 V over C1's highest level).
+   * - 24
+     - Channel power counted vdda and vddl only; the row slice's vddp current and the sequencer were
+       left out, and the note on the row sink said that the specification leaves vddp out.
+     - major
+     - The channel's figure follows the array's partition: the strip whole, one 320th of the shared
+       blocks and of the row drivers' static current, vddp's non-pixel current included, the
+       sequencer's share from the flow's report_power at the typical corner; the lone-channel
+       figure is printed beside it (note on the channel power). The note on the row sink is
+       corrected.
+     - codes bench at every corner, row channel_power, with the parts of both figures; flow bench,
+       row flow_power_committed.
+   * - 25
+     - The C-2C ladder is trimmed for estimated wiring on vdac, n0 and n1, and its trimmed units are
+       not identical, which a drawn common-centroid array cannot match.
+     - minor now, major once drawn
+     - Open. The DAC is to be drawn with identical units and dummies, nothing under n0 and n1 and
+       vdac shielded, and trimmed from its extraction.
+     - Open: the DAC at the pitch, with the dac bench on the extracted DAC (weights within 0.2 % of
+       1/8, 1/4 and 1/2).
+   * - 26
+     - At transfer one sink-bias generator drives every row's nsink, about 0.69 nF; the 4 uA
+       generator reached about 90 mV by xf off.
+     - major
+     - The generator is a follower on vddp with 4 uA standing and a boost of 96 uA from sinks on to
+       xf off (note on the row sink).
+     - array_transfer bench at every corner, with the rest of the array's nsink on the generator
+       through a 4.8 mm feed: row array_nsink_settling (within 4 mV of the program value 3 us
+       after sinks on), and the falling full-swing transfer in array_electrode_error.
+   * - 27
+     - A frame buffer shows a sub-frame one period after it is written, so one colour counter for
+       the gamma set and the light lights the data of one colour under the next.
+     - major
+     - Open. A write colour and a display colour, the latter loaded at each transfer, with the
+       enables held low until a transfer of rows all written.
+     - Open: the field-sequential mode's issue, logic bench (lit colour against the set in force at
+       each transferred row's write off).
+   * - 28
+     - The set switching at the raw VSYNC, which may fall inside line 240, moves that row onto the
+       next colour's set.
+     - major
+     - Open. The set switches, break-before-make, at the deferred transfer start.
+     - Open: the field-sequential mode's issue, logic bench with VSYNC at counts 10, 150 and 270 of
+       line 240, and the colour bench.
+   * - 29
+     - A free-running colour counter stays wrong for ever after a reset mid colour frame or a lost
+       VSYNC.
+     - major
+     - Open. A colour input from the host, sampled with VSYNC, reloads the write colour every
+       sub-frame.
+     - Open: the field-sequential mode's issue, logic bench with a reset mid colour frame and a
+       dropped VSYNC.
+   * - 30
+     - The array needs 320 codes a line, but the partition held one code latch in the shared
+       sequencer, so a 16 MHz code bus would cross every strip while the loops settle.
+     - major
+     - Open. A load and a hold register in each strip, through the stock flow as a strip macro, the
+       inversion applied once at entry, vdac, the amplifier's inputs and the sense line shielded.
+     - Open: the completed strip's issue, the strip logic's flow at slow and fast and the codes bench
+       with the bus toggling a worst pattern.
+   * - minor
+     - The column netlist put the pixel's 1.72 fF between the write and sense lines to ground; a
+       metal1 line with no net crossed every pixel beside the sink.
+     - minor
+     - The column netlist puts that capacitance between the two lines, a share in each segment
+       (note on the column capacitance); the metal1 line is removed from the pixel's layout.
+     - loop bench (amp_loop_phase_margin, preset_loop_phase_margin) and column_cap rows on the new
+       netlist; row pixel_stray_nets (at most 0 nets without a pin) in the drawn bench.
 
 Status of the covers in the CI run of commit 56a7270 (2026-12-23, `bash .ci/run` on a clean clone,
 exit 0, SIGNOFF PASS for all three configurations), with column_amp and the pixel extracted from their
