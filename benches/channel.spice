@@ -3,7 +3,7 @@
 .include benches/column.spice
 
 .subckt channel vref0 vref1 vref2 vref3 vref4 ibias enable pclk hsync vsync rst_n code0 code1 code2 code3
-+ vbp0 vbp1 vbp2 vbp3 electrode pol vdda vddp vddl vss
++ vbp0 vbp1 vbp2 vbp3 electrode pol vdda vddp vddl vss field=0
 
 xseq pclk hsync vsync rst_n code0 code1 code2 code3 vbp0 vbp1 vbp2 vbp3
 + sel0_l sel1_l sel2_l sel3_l b0_l b1_l b2_l rst_l fbrep_l fbsen_l pre_l wr_l rd_l xf_l sink_l pol
@@ -17,7 +17,11 @@ xbias ibias enable sel0_l sel1_l sel2_l sel3_l b0_l b1_l b2_l rst_l fbrep_l fbse
 xsel vref0 vref1 vref2 vref3 vref4 sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b vlo vhi vdda vss segment_selector
 xdac vlo vhi b0 b1 b2 b0_b b1_b b2_b rst rst_b vdac vdda vss c2c_dac
 xamp vdac sense write fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b ibn ibp vsink vdda vss column_amp
-xcol write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g vddp vss column
+xcol write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g col_vddp col_vss column field={field}
+
+* probes of the column's own supply currents
+vi_col_vddp vddp col_vddp 0
+vi_col_vss col_vss vss 0
 
 * estimated routing between the blocks, 16 phase lines of about 300 um
 cw_sel0 sel0 vss 30f

@@ -27,7 +27,7 @@
 
 .include benches/pixel_load.spice
 
-.subckt column write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g vddp vss
+.subckt column write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g vddp vss field=0
 
 * segment 1
 rw_write_1 write write_1 {column_segment_r}
@@ -37,7 +37,7 @@ cw_sense_1 sense_1 vss_1 {column_segment_c}
 rw_vddp_1 vddp vddp_1 {column_vddp_r}
 rw_vss_1 vss vss_1 {column_vss_r}
 cw_vddp_1 vddp_1 vss_1 {column_vddp_c}
-xload_1 write_1 sense_1 xf xf_b nsink_g vddp_1 vss_1 pixel_load n=30
+xload_1 write_1 sense_1 wr xf xf_b nsink_g vddp_1 vss_1 pixel_load n=30 field={field}
 
 * segment 2
 rw_write_2 write_1 write_2 {column_segment_r}
@@ -47,7 +47,7 @@ cw_sense_2 sense_2 vss_2 {column_segment_c}
 rw_vddp_2 vddp_1 vddp_2 {column_vddp_r}
 rw_vss_2 vss_1 vss_2 {column_vss_r}
 cw_vddp_2 vddp_2 vss_2 {column_vddp_c}
-xload_2 write_2 sense_2 xf xf_b nsink_g vddp_2 vss_2 pixel_load n=30
+xload_2 write_2 sense_2 wr xf xf_b nsink_g vddp_2 vss_2 pixel_load n=30 field={field}
 
 * segment 3
 rw_write_3 write_2 write_3 {column_segment_r}
@@ -57,7 +57,7 @@ cw_sense_3 sense_3 vss_3 {column_segment_c}
 rw_vddp_3 vddp_2 vddp_3 {column_vddp_r}
 rw_vss_3 vss_2 vss_3 {column_vss_r}
 cw_vddp_3 vddp_3 vss_3 {column_vddp_c}
-xload_3 write_3 sense_3 xf xf_b nsink_g vddp_3 vss_3 pixel_load n=30
+xload_3 write_3 sense_3 wr xf xf_b nsink_g vddp_3 vss_3 pixel_load n=30 field={field}
 
 * segment 4
 rw_write_4 write_3 write_4 {column_segment_r}
@@ -67,7 +67,7 @@ cw_sense_4 sense_4 vss_4 {column_segment_c}
 rw_vddp_4 vddp_3 vddp_4 {column_vddp_r}
 rw_vss_4 vss_3 vss_4 {column_vss_r}
 cw_vddp_4 vddp_4 vss_4 {column_vddp_c}
-xload_4 write_4 sense_4 xf xf_b nsink_g vddp_4 vss_4 pixel_load n=30
+xload_4 write_4 sense_4 wr xf xf_b nsink_g vddp_4 vss_4 pixel_load n=30 field={field}
 
 * segment 5
 rw_write_5 write_4 write_5 {column_segment_r}
@@ -77,7 +77,7 @@ cw_sense_5 sense_5 vss_5 {column_segment_c}
 rw_vddp_5 vddp_4 vddp_5 {column_vddp_r}
 rw_vss_5 vss_4 vss_5 {column_vss_r}
 cw_vddp_5 vddp_5 vss_5 {column_vddp_c}
-xload_5 write_5 sense_5 xf xf_b nsink_g vddp_5 vss_5 pixel_load n=30
+xload_5 write_5 sense_5 wr xf xf_b nsink_g vddp_5 vss_5 pixel_load n=30 field={field}
 
 * segment 6
 rw_write_6 write_5 write_6 {column_segment_r}
@@ -87,7 +87,7 @@ cw_sense_6 sense_6 vss_6 {column_segment_c}
 rw_vddp_6 vddp_5 vddp_6 {column_vddp_r}
 rw_vss_6 vss_5 vss_6 {column_vss_r}
 cw_vddp_6 vddp_6 vss_6 {column_vddp_c}
-xload_6 write_6 sense_6 xf xf_b nsink_g vddp_6 vss_6 pixel_load n=30
+xload_6 write_6 sense_6 wr xf xf_b nsink_g vddp_6 vss_6 pixel_load n=30 field={field}
 
 * segment 7
 rw_write_7 write_6 write_7 {column_segment_r}
@@ -97,7 +97,7 @@ cw_sense_7 sense_7 vss_7 {column_segment_c}
 rw_vddp_7 vddp_6 vddp_7 {column_vddp_r}
 rw_vss_7 vss_6 vss_7 {column_vss_r}
 cw_vddp_7 vddp_7 vss_7 {column_vddp_c}
-xload_7 write_7 sense_7 xf xf_b nsink_g vddp_7 vss_7 pixel_load n=30
+xload_7 write_7 sense_7 wr xf xf_b nsink_g vddp_7 vss_7 pixel_load n=30 field={field}
 
 * segment 8
 rw_write_8 write_7 write_8 {column_segment_r}
@@ -107,7 +107,7 @@ cw_sense_8 sense_8 vss_8 {column_segment_c}
 rw_vddp_8 vddp_7 vddp_8 {column_vddp_r}
 rw_vss_8 vss_7 vss_8 {column_vss_r}
 cw_vddp_8 vddp_8 vss_8 {column_vddp_c}
-xload_8 write_8 sense_8 xf xf_b nsink_g vddp_8 vss_8 pixel_load n=29
+xload_8 write_8 sense_8 wr xf xf_b nsink_g vddp_8 vss_8 pixel_load n=29 field={field}
 
 * live pixel
 * probe of the follower's drain current

@@ -160,9 +160,38 @@ xj_rd hp_rd rd_b vddp vss bls_drv
 xa_xf q_xf ena g_xf vdda vss bls_nand2
 xo_xf qb_xf ena_b h_xf vdda vss bls_nor2
 xp_xf h_xf enp gp_xf vddp vss bls_nand2
-xi_xf gp_xf xf vddp vss bls_drv
 xq_xf g_xf enp_b hp_xf vddp vss bls_nor2
-xj_xf hp_xf xf_b vddp vss bls_drv
+
+* transfer drivers
+* a flat field moves every electrode of the array at once, and the rising ones draw their charge from
+* vddp through the transfer nmos, whose source follows xf. xf therefore rises fast to 1.3 V, below any
+* pixel's turn-on, and then at about 7 V/us, so the array's charge comes over about 0.35 us. xf_b waits
+* until xf is near the top, so the pmos halves pass only what the nmos has left. Both turn off at full
+* strength, which keeps the charge split that the pixel's transfer dummies are sized for.
+xi_xf_n xf gp_xf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi_xf_on xf_lim gp_xf vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xi_xf_lim xf pxf xf_lim vddp sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 20 uA, about 6 V/us on the line; its drain on xf, so that no node of it jumps at turn-on
+xi_xf_pre xf_pre gp_xf vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi_xf_fast xf_pre xf_low xf vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls up while xf is under 1.3 V
+xd_low_n xf_low xf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ threshold 1.2 to 1.45 V over corners and supply
+xd_low_p xf_low xf vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd_up_n xf_up_b xf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold about 1.1 V under vddp
+xd_up_p xf_up_b xf vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd_up xf_up_b xf_up vddp vss bls_inv
+xj_xf_p xf_b hp_xf vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xj_xf_lim xf_b nxf xf_b_lim vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ 20 uA, about 14 V/us: the pmos halves open some 0.2 us after xf_up; its drain on xf_b, so that no node of it jumps at turn-on
+xj_xf_up xf_b_lim xf_up xf_b_on vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xj_xf_on xf_b_on hp_xf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ramp bias, apart from the generator's, because the ramps couple into their limiters' gates
+xmx pxf_d ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsx pxf enp pxf_d vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpxf1 pxf pxf vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA in two units
+xpxf2 pxf pxf vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpxf_off pxf enp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpnx nxf pxf vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnxf nxf nxf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.5 uA
+xnxf_off nxf enp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * sink gates: nsink for the live row while rd or sink, nsink_g for every other row while sink
 xa_sink q_sink ena g_sink vdda vss bls_nand2
@@ -189,29 +218,64 @@ xpn2 ibn pd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.
 xpk vsink pd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit gives 0.5 uA
 xdk vsink vsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the pixel sink's own geometry
 
-* row-slice sink bias on vddp, as the row drivers are: a row line holds 320 sink gates (about 1.3 pF),
-* which the 0.5 uA diode above recharged in 2.6 us after the pass opened, so the live sink ran short
-* through the first half of program. Eight times the current into ten copies of the sink recharges the
-* line in about 0.3 us and settles it with a 40 ns time constant.
-xrow_on vddp_row enp_b vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the row bias only with enable on vddp, because pd sits at 0 while vdda is down
-xpkr0 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units of the 0.5 uA mirror into ten sink copies: 0.4 uA a diode, about 0.45 uA in a pixel sink at its higher drain voltage
-xpkr1 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ repeated, because one wide device falls in another model bin and ran 18 % short
-xpkr2 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpkr3 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpkr4 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpkr5 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpkr6 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpkr7 vsink_row pd vddp_row vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdkr0 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ten copies of the sink's own narrow geometry, so its gate voltage matches
-xdkr1 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdkr2 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdkr3 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdkr4 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdkr5 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdkr6 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdkr7 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdkr8 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdkr9 vsink_row vsink_row vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sink-bias generator on vddp
+* one generator serves every row: the live row's nsink in program (about 2.9 pF), and at transfer every
+* row's, 76,800 sink gates and the feed (about 0.7 nF). Every vddp device takes its gate from vddp's own
+* side, so a vddp sag under the array's transfer current moves no sink.
+
+* vddp-side reference, 1 uA
+xmg pdp_d ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the ibias mirror's own unit
+xsg pdp enp pdp_d vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpdp1 pdp pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units carry 1 uA, as on vdda
+xpdp2 pdp pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdp_off pdp enp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parks the gates at vddp while disabled, on vddp's own enable
+
+* program level: eight 0.5 uA units into ten copies of the sink's 0.42/4, 0.4 uA a diode, about 0.44 uA
+* in a pixel sink at its higher drain voltage. repeated units, because one wide device falls in another
+* model bin and ran 18 % short
+xpr0 gsink pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr1 gsink pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr2 gsink pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr3 gsink pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr4 gsink pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr5 gsink pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr6 gsink pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr7 gsink pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlr gsink gsink vsink_ref vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ level shift, the follower's own density (4 uA in 20 um) and body bias
+xdr0 vsink_ref vsink_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr1 vsink_ref vsink_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr2 vsink_ref vsink_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr3 vsink_ref vsink_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr4 vsink_ref vsink_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr5 vsink_ref vsink_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr6 vsink_ref vsink_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr7 vsink_ref vsink_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr8 vsink_ref vsink_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdr9 vsink_ref vsink_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* follower onto vsink_row: gsink less the level shift's vgs gives back vsink_ref. Its density matches
+* the level shift at 4 uA alone and with the boost, so the line carries one level in program and at
+* transfer. Every follower and sink here is at least 20 um wide, one model bin.
+xpg0 ngen pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA into the follower sinks' diode
+xpg1 ngen pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpg2 ngen pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpg3 ngen pdp vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xng ngen ngen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfol vddp gsink vsink_row vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 4 uA standing; recharges a row line in a few ns
+xsnk vsink_row ngen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* boost while the sinks are on: 24 more follower and sink widths at the same density, 96 uA. The follower
+* then settles the array's nsink with a time constant near 0.35 us, and its pull-up, limited by the
+* drain switch to a few mA, charges the lines from 0 V in about 0.2 us.
+xfb_on boost_d sk_b vddp vddp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 6 mA at most from the lines' 0 V
+xfb boost_d gsink vsink_row vss sky130_fd_pr__nfet_g5v0d10v5 w=480 l=1 ad=139.2 as=139.2 pd=960.58 ps=960.58
+xsb_on vsink_row sk boost_s vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb boost_s ngen vss vss sky130_fd_pr__nfet_g5v0d10v5 w=960 l=2 ad=278.4 as=278.4 pd=1920.58 ps=1920.58
+
+* held at vss while disabled
+xgsink_off gsink enp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrow_off vsink_row enp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xngen_off ngen enp_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * wire loads
 cw_nsink nsink vss 20f

@@ -17,8 +17,9 @@ while the loop was settling, and the sense line had to follow the current as it 
 The row slice in cells/bias_level_shift.spice has its own sink bias on vddp, as row drivers are
 supplied: ten units of the 0.5 uA mirror into ten copies of the sink's own 0.42/4 geometry. The
 gate voltage is the same, the line recharges in about 0.3 us and settles with a 40 ns time
-constant. The amplifier's replica sink keeps the 0.5 uA diode on vdda. The 5 uA comes from vddp,
-which the specification leaves out of the channel power.
+constant. The amplifier's replica sink keeps the 0.5 uA diode on vdda. The 5 uA comes from vddp.
+The specification leaves only the pixels out of channel power, so this current counts in it: under
+the array's partition the row bias is shared by the array, and one 320th of it falls to the channel.
 
 ## Run
 
