@@ -27,7 +27,7 @@ cother_rail vddp vss {other_rail_c}
 * the other columns draw what this one draws: its column's vddp current, which the pixels return to
 * vss, and its strip's vdda current, which returns through vss. The column's own vss pin also carries
 * the live row's lines and nsink, which are the whole row's, so it is not scaled.
-fother_vddp vddp vss v.xchan.vi_col_vddp 319
+fother_vddp vddp vss v.xchan.vprobe_column 319
 fother_vdda vdda_board vss vi_vdda 319
 
 * reference bus: one channel's share of a 320-column bus, its wire capacitance to the chip's vss
