@@ -4,9 +4,12 @@
 * capacitance a pixel from the extracted pixel (signoff extract), times the pixels that a line crosses.
 * metal sheets 125 mohm/sq (metal1, metal2) and 47 mohm/sq (metal4)
 
-* write and sense lines, metal2 0.3 um wide, 6.2 and 6.4 fF a pixel
+* write and sense lines, metal2 0.3 um wide, 6.2 and 6.4 fF a pixel. 1.72 fF of it lies between the two
+* lines in the extracted pixel, a path from the amplifier's output to its inverting input that bypasses
+* the follower, so a segment's share of it sits between the lines and the rest to vss
 .param column_segment_r = 250
 .param column_segment_c = 190f
+.param column_write_sense_c = {30 * 1.72f}
 * vddp on a metal2 strap 1.85 um wide, 83 fF a pixel, most of it the deep n-well's junction to the
 * substrate; vss on the metal4 plane, 10.6 um wide along the column, beside the 7 um metal2 shield
 .param column_vddp_r = 40.5
@@ -31,9 +34,10 @@
 
 * segment 1
 rw_write_1 write write_1 {column_segment_r}
-cw_write_1 write_1 vss_1 {column_segment_c}
+cw_write_1 write_1 vss_1 {column_segment_c - column_write_sense_c}
 rw_sense_1 sense sense_1 {column_segment_r}
-cw_sense_1 sense_1 vss_1 {column_segment_c}
+cw_sense_1 sense_1 vss_1 {column_segment_c - column_write_sense_c}
+cw_write_sense_1 write_1 sense_1 {column_write_sense_c}
 rw_vddp_1 vddp vddp_1 {column_vddp_r}
 rw_vss_1 vss vss_1 {column_vss_r}
 cw_vddp_1 vddp_1 vss_1 {column_vddp_c}
@@ -41,9 +45,10 @@ xload_1 write_1 sense_1 wr xf xf_b nsink_g vddp_1 vss_1 pixel_load n=30 field={f
 
 * segment 2
 rw_write_2 write_1 write_2 {column_segment_r}
-cw_write_2 write_2 vss_2 {column_segment_c}
+cw_write_2 write_2 vss_2 {column_segment_c - column_write_sense_c}
 rw_sense_2 sense_1 sense_2 {column_segment_r}
-cw_sense_2 sense_2 vss_2 {column_segment_c}
+cw_sense_2 sense_2 vss_2 {column_segment_c - column_write_sense_c}
+cw_write_sense_2 write_2 sense_2 {column_write_sense_c}
 rw_vddp_2 vddp_1 vddp_2 {column_vddp_r}
 rw_vss_2 vss_1 vss_2 {column_vss_r}
 cw_vddp_2 vddp_2 vss_2 {column_vddp_c}
@@ -51,9 +56,10 @@ xload_2 write_2 sense_2 wr xf xf_b nsink_g vddp_2 vss_2 pixel_load n=30 field={f
 
 * segment 3
 rw_write_3 write_2 write_3 {column_segment_r}
-cw_write_3 write_3 vss_3 {column_segment_c}
+cw_write_3 write_3 vss_3 {column_segment_c - column_write_sense_c}
 rw_sense_3 sense_2 sense_3 {column_segment_r}
-cw_sense_3 sense_3 vss_3 {column_segment_c}
+cw_sense_3 sense_3 vss_3 {column_segment_c - column_write_sense_c}
+cw_write_sense_3 write_3 sense_3 {column_write_sense_c}
 rw_vddp_3 vddp_2 vddp_3 {column_vddp_r}
 rw_vss_3 vss_2 vss_3 {column_vss_r}
 cw_vddp_3 vddp_3 vss_3 {column_vddp_c}
@@ -61,9 +67,10 @@ xload_3 write_3 sense_3 wr xf xf_b nsink_g vddp_3 vss_3 pixel_load n=30 field={f
 
 * segment 4
 rw_write_4 write_3 write_4 {column_segment_r}
-cw_write_4 write_4 vss_4 {column_segment_c}
+cw_write_4 write_4 vss_4 {column_segment_c - column_write_sense_c}
 rw_sense_4 sense_3 sense_4 {column_segment_r}
-cw_sense_4 sense_4 vss_4 {column_segment_c}
+cw_sense_4 sense_4 vss_4 {column_segment_c - column_write_sense_c}
+cw_write_sense_4 write_4 sense_4 {column_write_sense_c}
 rw_vddp_4 vddp_3 vddp_4 {column_vddp_r}
 rw_vss_4 vss_3 vss_4 {column_vss_r}
 cw_vddp_4 vddp_4 vss_4 {column_vddp_c}
@@ -71,9 +78,10 @@ xload_4 write_4 sense_4 wr xf xf_b nsink_g vddp_4 vss_4 pixel_load n=30 field={f
 
 * segment 5
 rw_write_5 write_4 write_5 {column_segment_r}
-cw_write_5 write_5 vss_5 {column_segment_c}
+cw_write_5 write_5 vss_5 {column_segment_c - column_write_sense_c}
 rw_sense_5 sense_4 sense_5 {column_segment_r}
-cw_sense_5 sense_5 vss_5 {column_segment_c}
+cw_sense_5 sense_5 vss_5 {column_segment_c - column_write_sense_c}
+cw_write_sense_5 write_5 sense_5 {column_write_sense_c}
 rw_vddp_5 vddp_4 vddp_5 {column_vddp_r}
 rw_vss_5 vss_4 vss_5 {column_vss_r}
 cw_vddp_5 vddp_5 vss_5 {column_vddp_c}
@@ -81,9 +89,10 @@ xload_5 write_5 sense_5 wr xf xf_b nsink_g vddp_5 vss_5 pixel_load n=30 field={f
 
 * segment 6
 rw_write_6 write_5 write_6 {column_segment_r}
-cw_write_6 write_6 vss_6 {column_segment_c}
+cw_write_6 write_6 vss_6 {column_segment_c - column_write_sense_c}
 rw_sense_6 sense_5 sense_6 {column_segment_r}
-cw_sense_6 sense_6 vss_6 {column_segment_c}
+cw_sense_6 sense_6 vss_6 {column_segment_c - column_write_sense_c}
+cw_write_sense_6 write_6 sense_6 {column_write_sense_c}
 rw_vddp_6 vddp_5 vddp_6 {column_vddp_r}
 rw_vss_6 vss_5 vss_6 {column_vss_r}
 cw_vddp_6 vddp_6 vss_6 {column_vddp_c}
@@ -91,9 +100,10 @@ xload_6 write_6 sense_6 wr xf xf_b nsink_g vddp_6 vss_6 pixel_load n=30 field={f
 
 * segment 7
 rw_write_7 write_6 write_7 {column_segment_r}
-cw_write_7 write_7 vss_7 {column_segment_c}
+cw_write_7 write_7 vss_7 {column_segment_c - column_write_sense_c}
 rw_sense_7 sense_6 sense_7 {column_segment_r}
-cw_sense_7 sense_7 vss_7 {column_segment_c}
+cw_sense_7 sense_7 vss_7 {column_segment_c - column_write_sense_c}
+cw_write_sense_7 write_7 sense_7 {column_write_sense_c}
 rw_vddp_7 vddp_6 vddp_7 {column_vddp_r}
 rw_vss_7 vss_6 vss_7 {column_vss_r}
 cw_vddp_7 vddp_7 vss_7 {column_vddp_c}
@@ -101,9 +111,10 @@ xload_7 write_7 sense_7 wr xf xf_b nsink_g vddp_7 vss_7 pixel_load n=30 field={f
 
 * segment 8
 rw_write_8 write_7 write_8 {column_segment_r}
-cw_write_8 write_8 vss_8 {column_segment_c}
+cw_write_8 write_8 vss_8 {column_segment_c - column_write_sense_c}
 rw_sense_8 sense_7 sense_8 {column_segment_r}
-cw_sense_8 sense_8 vss_8 {column_segment_c}
+cw_sense_8 sense_8 vss_8 {column_segment_c - column_write_sense_c}
+cw_write_sense_8 write_8 sense_8 {column_write_sense_c}
 rw_vddp_8 vddp_7 vddp_8 {column_vddp_r}
 rw_vss_8 vss_7 vss_8 {column_vss_r}
 cw_vddp_8 vddp_8 vss_8 {column_vddp_c}

@@ -45,7 +45,7 @@ rload_sense load_sense_drive load_sense 10
 rload_xf load_xf_drive load_xf 10
 rload_xf_b load_xf_b_drive load_xf_b 10
 rload_nsink load_nsink_drive load_nsink 10
-xload load_write load_sense load_xf load_xf_b load_nsink load_vddp 0 pixel_load n=1
+xload load_write load_sense 0 load_xf load_xf_b load_nsink load_vddp 0 pixel_load n=1
 
 * one pixel, as the live one
 vpix_vddp pix_vddp 0 {vh}

@@ -25,3 +25,10 @@ the array's partition the row bias is shared by the array, and one 320th of it f
 
 `signoff sim signoff/iseline.toml settle --corner tt`: error_mv 0.059 with the full-scale step up
 and down (build/work/lead/settle3); the codes bench at tt moved from 14.4 to 10.3 mV worst error.
+
+## Since
+
+The array transfer bench showed that this generator cannot serve the array's nsink at transfer
+(0.69 nF), and that its mirror took its gate from vdda. It is replaced by a follower on vddp with a
+boost at transfer, every vddp device mirroring a reference on vddp (note on the array transfer).
+The row line still carries the same program level, from ten copies of the sink's 0.42/4 geometry.

@@ -53,3 +53,23 @@ nsink lines add 5.1 fF a row to nsink_g besides the loads' own sink gates.
 | cap_row_ratio | 1.017 |
 
 Run: `signoff sim signoff/iseline.toml column_cap --corner tt` with the pixel's layout key in place.
+
+## Write–sense coupling
+
+The extracted pixel has 1.72 fF between its write and sense lines, part of their 6.2 and 6.4 fF a
+pixel. The column put all of it to vss, which hid a path of about 411 fF a column from the
+amplifier's output (write) to its inverting input (sense) that bypasses the follower. Each segment
+now puts 30 x 1.72 fF between its two lines and the rest to vss, so the column_cap figures, which
+drive one line with the others held, stay as they were.
+
+| figure, tt | coupling to vss | coupling between the lines |
+|---|---|---|
+| cap_write_ratio | 1.0244 | 1.0244 |
+| cap_sense_ratio | 0.9958 | 0.9958 |
+| pm_min_deg (loop) | 71.54 | 77.58 |
+| preset_pm_min_deg (loop) | 88.49 | 88.59 |
+
+The path adds phase lead at the loop's crossover (177 to 254 kHz), so the margin rises. Runs:
+`signoff sim signoff/iseline.toml loop --corner tt` with `column_write_sense_c` set to 0 (left
+column) and as committed, and `signoff sim signoff/iseline.toml column_cap loop --corner tt -j2`
+(right column).
