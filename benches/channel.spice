@@ -3,7 +3,7 @@
 .include benches/column.spice
 
 .subckt channel vref0 vref1 vref2 vref3 vref4 ibias enable pclk hsync vsync rst_n code0 code1 code2 code3
-+ vbp0 vbp1 vbp2 vbp3 electrode pol vdda vddp vddl vss
++ vbp0 vbp1 vbp2 vbp3 electrode pol vdda vddp vddl vss field=0
 
 xseq pclk hsync vsync rst_n code0 code1 code2 code3 vbp0 vbp1 vbp2 vbp3
 + sel0_l sel1_l sel2_l sel3_l b0_l b1_l b2_l rst_l fbrep_l fbsen_l pre_l wr_l rd_l xf_l sink_l pol
@@ -17,7 +17,7 @@ xbias ibias enable sel0_l sel1_l sel2_l sel3_l b0_l b1_l b2_l rst_l fbrep_l fbse
 xsel vref0 vref1 vref2 vref3 vref4 sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b vlo vhi vdda_selector vss segment_selector
 xdac vlo vhi b0 b1 b2 b0_b b1_b b2_b rst rst_b vdac vdda_dac vss c2c_dac
 xamp vdac sense write fb_rep fb_rep_b fb_sen fb_sen_b pre en en_b ibn ibp vsink vdda_amplifier vss column_amp
-xcol write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g vddp_column vss column
+xcol write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g vddp_column vss column field={field}
 
 * supply probes: the current that each block draws reads positive. The bias cell's code-bit gates
 * (vdda_code) and its ibn leg are the strip's, the rest of its vdda is shared; its vddp is the

@@ -17,10 +17,18 @@ while the loop was settling, and the sense line had to follow the current as it 
 The row slice in cells/bias_level_shift.spice has its own sink bias on vddp, as row drivers are
 supplied: ten units of the 0.5 uA mirror into ten copies of the sink's own 0.42/4 geometry. The
 gate voltage is the same, the line recharges in about 0.3 us and settles with a 40 ns time
-constant. The amplifier's replica sink keeps the 0.5 uA diode on vdda. The 5 uA comes from vddp,
-which the specification leaves out of the channel power.
+constant. The amplifier's replica sink keeps the 0.5 uA diode on vdda. The 5 uA comes from vddp.
+The specification leaves only the pixels out of channel power, so this current counts in it: under
+the array's partition the row bias is shared by the array, and one 320th of it falls to the channel.
 
 ## Run
 
 `signoff sim signoff/iseline.toml settle --corner tt`: error_mv 0.059 with the full-scale step up
 and down (build/work/lead/settle3); the codes bench at tt moved from 14.4 to 10.3 mV worst error.
+
+## Since
+
+The array transfer bench showed that this generator cannot serve the array's nsink at transfer
+(0.69 nF), and that its mirror took its gate from vdda. It is replaced by a follower on vddp with a
+boost at transfer, every vddp device mirroring a reference on vddp (note on the array transfer).
+The row line still carries the same program level, from ten copies of the sink's 0.42/4 geometry.
