@@ -46,7 +46,7 @@ partition merged), `signoff sim signoff/iseline.toml BENCH --corner tt`, extract
 | codes | error_max_mv | 7.36 | 7.35 |
 | codes | every frame's electrode | | within 0.05 mV of before |
 | codes | error_with_hold_mv | 8.28 (electrode_hold) | 8.28 |
-| settle | error_mv | 0.2269 | SETTLE |
+| settle | error_mv | 0.2269 | 0.2258 (run at fbbaa7e, the same decks) |
 | mismatch (nominal) | error_low, middle, high mV | -5.097, -5.33, 0.63 | -5.108, -5.31, 0.64 |
 | powerup | first_code_error_mv | 4.368 | 4.395 |
 | codes deck | time points | 100,190 | 36,749 |
@@ -58,3 +58,8 @@ Three-frame trials of the codes deck at tt, for the choice of each setting (elec
 against the 10 ns, trtol 1 run): a 40 ns cap moved it by at most 0.011 mV and halved the steps; 100
 and 200 ns caps saved another fifth and a third but shift the phases by up to 0.2 us after their
 pclk edges; trtol 7 moved it by up to 0.22 mV, trtol 3 by 0.06 mV and trtol 2 by 0.03 mV.
+
+The array's sink-bias generator and transfer drivers, merged after these runs, move figures by design,
+not by the solver; at tt the codes bench's error_max_mv went from 7.35 to 7.31,
+settle's error_mv from 0.2258 to 0.383 and powerup's first_code_error_mv from 4.395 to 4.282
+(`signoff sim signoff/iseline.toml codes settle powerup --corner tt -j3` at 734cf66).
