@@ -25,12 +25,16 @@ Port orders (exact):
                     (vdda_code supplies the 5 V gates of the code bits sel0..3, b1 and b2, which belong to the
                      channel strip; their latches share the common phases' latch supply on vdda; *_l are 1.8 V active-high phases from kit sky130_fd_sc_hd buffers; x/x_b are 0/vdda and
                      vdda/0 when x is asserted; wr rd xf and their halves, nsink and nsink_g are the row-driver
-                     slice on vddp; nsink = vsink while rd or sink is asserted, else vss (the live row);
-                     nsink_g = vsink while sink is asserted, else vss (every other row); ibias: 1 uA pushed into
+                     slice on vddp; nsink = the sink-bias generator's level while rd or sink is asserted, else
+                     vss (the live row); nsink_g = that level while sink is asserted, else vss (every other
+                     row); the generator, a follower on vddp referenced to vddp, boosts from sink on to
+                     xf off to drive the whole array's nsink; ibias: 1 uA pushed into
                      the pin by the bench, terminated on a diode NMOS; enable: 5 V, low holds every 5 V phase off,
                      en low, and ibn, ibp, vsink at zero current)
-  pixel_load        write sense xf xf_b nsink vddp vss  params: n (pixels it stands for)   [bench-side]
-  column            write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g vddp vss    [bench-side]
+  pixel_load        write sense wr xf xf_b nsink vddp vss  params: n (pixels it stands for), field (1: C1
+                     copies the write line while wr is high, the flat field of the array bench)   [bench-side]
+  column            write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g vddp vss  params: field
+                     [bench-side]
 
 Interlock (in bias_level_shift, 5 V domain): pre = pre_req & en & !rd_req & !fbsen_req;
 fb_sen = fbsen_req & en & !pre_req; rd = rd_req & en & !pre_req. If both are requested the pre-discharge yields
