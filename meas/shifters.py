@@ -39,6 +39,12 @@ OUTPUTS = {
 
 ROW_LINES = ["wr", "wr_b", "rd", "rd_b", "xf", "xf_b"]
 
+# the transfer line's drivers are slowed on purpose (a 20 uA limit on each half, and xf_b's PMOS
+# halves some 0.2 us after xf is up, for the array's inrush), so its edges are timed in a window of
+# their own and printed apart from the other lines' figures
+SLOW = {"xf": 2.0}
+WINDOW = 0.9
+
 # a tg half counts as on past this much from its off rail
 THRESHOLD = 1.0
 
@@ -110,37 +116,42 @@ def figures(waves):
         raise ValueError(f"supplies read {vdd:.3g} V and {vddl:.3g} V")
     result = {}
 
-    # delays, skew between halves, time a tg half conducts alone
-    delays, skews, alone = [], [], []
+    # delays, skew between halves, time a tg half conducts alone; the slowed lines apart
+    delays, skews, alone = {"": [], "xf_": []}, {"": [], "xf_": []}, {"": [], "xf_": []}
     for name, (on, off) in EDGES.items():
         line = waves[f"{name}_l"]
         x, x_b = OUTPUTS[name]
+        part = "xf_" if name in SLOW else ""
+        window = SLOW.get(name, WINDOW)
         for edge, rising in ((on, True), (off, False)):
-            start, stop = (edge - 0.1) * US, (edge + 0.9) * US
+            start, stop = (edge - 0.1) * US, (edge + window) * US
             t_in = crossing(time, line, vddl / 2, rising, start, stop)
             t_x = crossing(time, waves[x], vdd / 2, rising, t_in, stop)
-            delays.append(t_x - t_in)
+            delays[part].append(t_x - t_in)
             if x_b is not None:
                 t_xb = crossing(time, waves[x_b], vdd / 2, not rising, t_in, stop)
-                delays.append(t_xb - t_in)
-                skews.append(abs(t_x - t_xb))
-                alone.append(alone_time(time, waves[x], waves[x_b], vdd, rising, t_in, stop))
-    result["delay_max_ns"] = max(delays) * 1e9
-    result["skew_max_ns"] = max(skews) * 1e9
-    result["half_alone_max_ns"] = max(alone) * 1e9
+                delays[part].append(t_xb - t_in)
+                skews[part].append(abs(t_x - t_xb))
+                alone[part].append(alone_time(time, waves[x], waves[x_b], vdd, rising, t_in, stop))
+    for part in ("", "xf_"):
+        result[f"{part}delay_max_ns"] = max(delays[part]) * 1e9
+        result[f"{part}skew_max_ns"] = max(skews[part]) * 1e9
+        result[f"{part}half_alone_max_ns"] = max(alone[part]) * 1e9
 
     # row line edges, 10 to 90 %
-    edges = []
+    edges = {"": [], "xf_": []}
     for name in ROW_LINES:
         rising_first = not name.endswith("_b")
         key = name.removesuffix("_b")
         on, off = EDGES[key]
+        part = "xf_" if key in SLOW else ""
         for edge, rising in ((on, rising_first), (off, not rising_first)):
-            start, stop = edge * US, (edge + 0.9) * US
+            start, stop = edge * US, (edge + SLOW.get(key, WINDOW)) * US
             low = crossing(time, waves[name], 0.1 * vdd, rising, start, stop)
             high = crossing(time, waves[name], 0.9 * vdd, rising, start, stop)
-            edges.append(abs(high - low))
-    result["row_edge_max_ns"] = max(edges) * 1e9
+            edges[part].append(abs(high - low))
+    result["row_edge_max_ns"] = max(edges[""]) * 1e9
+    result["xf_edge_max_ns"] = max(edges["xf_"]) * 1e9
 
     # idle supply current and bias, enabled and disabled
     supply = -(waves["vvdda"] + waves["vvddp"] + waves["vvddl"])

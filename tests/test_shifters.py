@@ -103,6 +103,19 @@ def test_worst_delay_and_skew_in_either_half(late, early):
     assert result["skew_max_ns"] == pytest.approx(6.0, abs=0.05)
 
 
+def test_slowed_transfer_line_timed_apart():
+    # xf_b a microsecond behind xf, as the transfer drivers make it: its own figures, the others' kept
+    result = shifters.figures(bench({"xf_b": 1.1e-6}))
+    assert result["xf_delay_max_ns"] == pytest.approx(1100.0, abs=0.1)
+    assert result["xf_skew_max_ns"] == pytest.approx(1098.0, abs=0.1)
+    assert result["delay_max_ns"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_transfer_line_past_its_window_raises():
+    with pytest.raises(ValueError):
+        shifters.figures(bench({"xf_b": 2.5e-6}))
+
+
 @pytest.mark.parametrize("wrong", [("rd", 11.2, 11.8), ("en_b", 5.8, 6.2), ("xf_b", 1.4, 1.6)])
 def test_wrong_state_is_counted(wrong):
     assert shifters.figures(bench(wrong=wrong))["state_errors"] == 1

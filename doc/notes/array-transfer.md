@@ -66,5 +66,25 @@ array_nsink_settling (at most 4 mV) judge these at every corner. The planted fau
 sink_boost_switch_phase takes the boost's drain switch from the wrong phase; at tt it gave
 nsink_settle_mv 357.7 and error_max_mv 152.4, and the row array_nsink_settling caught it.
 
+The shifters bench (`signoff sim signoff/iseline.toml shifters --corner slow,tt,fast -j 3`, with xf_l
+into 1 pF on each half) stopped once these drivers were in: its measurement looked for every edge within
+0.9 us of the input, and xf_b's edge is now later by design. meas/shifters.py now times the transfer
+line in a 2 us window of its own and prints its figures apart (xf_delay_max_ns, xf_skew_max_ns,
+xf_half_alone_max_ns, xf_edge_max_ns), so the other lines' maxima stay what they judged. In that run,
+slow, tt and fast:
+
+| figure | slow | tt | fast |
+|---|---|---|---|
+| xf rising, 10 to 90 % from the input's mid-point, us | 0.001 to 0.373 | 0.001 to 0.414 | 0.001 to 0.454 |
+| xf_b falling, 90 to 10 % from the input's mid-point, us | 0.708 to 1.344 | 0.752 to 1.46 | 0.775 to 1.55 |
+| xf and xf_b at turn-off, 50 % from the input's, ns | 3.0, 1.6 | 2.6, 1.4 | 2.5, 1.3 |
+| delay_max_ns, skew_max_ns, row_edge_max_ns of the other lines | 3.19, 1.64, 2.04 | 2.84, 1.50, 1.98 | 2.71, 1.49, 2.01 |
+| state_errors, sink_errors | 0, 0 | 0, 0 | 0, 0 |
+
+xf, the NMOS halves that carry the electrode's charge, rises within the 0.5 us that the transfer's 15 us
+allows for it. xf_b, the PMOS halves that finish the high levels, is down 1.3 to 1.6 us after the input:
+beyond that 0.5 us. The transfer's 15 us holds it, and array_electrode_error judges the electrode after
+it at every corner; no run here tried a faster xf_b against the inrush.
+
 The boost's size against the power-up bench's vddp peak is in the note on the power-up peak at
 transfer.
