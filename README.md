@@ -35,61 +35,101 @@ on their extracted netlists.
 
 ## Results
 
-Every figure below is from one run: `bash .ci/run` on a clean clone of commit 56a7270, 2026-12-23,
-40 minutes on 8 cores (signoff 1.6c, ngspice 45, Icarus Verilog 13.0, OpenROAD 26Q2), exit 0.
-Its verdicts: SIGNOFF PASS for signoff/iseline.toml, signoff/column_amp.toml and
-signoff/pixel.toml, every binding row of the specification met. signoff/pending was empty. The datasheet,
-[doc/datasheet.md](doc/datasheet.md), was made from that run by `make datasheet` and gives every row at
-every corner, the supply currents, the model's fitted parameters and the plots.
+Every figure below is from one run: `bash .ci/run` on a clean clone of commit 9cba0ae, started
+2026-12-23 23:42 UTC, with an empty HOME, on 8 cores (signoff 1.6c, ngspice 45, Icarus Verilog 13.0,
+OpenROAD 26Q2), exit 0. `time bash .ci/run` gave real 29 min 47 s, user 153 min 22 s and sys 1 min 34 s:
+155 minutes of user plus sys, within the 180 that keep a 2-core machine inside CI's 120 minutes (note on
+CI time; no 2-core run was made). Its verdicts: SIGNOFF PASS for signoff/column_amp.toml and
+signoff/pixel.toml, and SIGNOFF OPEN for signoff/iseline.toml, which is not signed off: 30 of its 31
+rows met, and powerup_peak_vddp, a row of the project's own, stands in signoff/pending with its best
+figure after three recorded attempts (below). Every row of the specification is met at every corner that
+it names. The datasheet, [doc/datasheet.md](doc/datasheet.md), was made from that run by `make
+datasheet` and gives every row at every corner, the supply currents, the model's fitted parameters and
+the plots.
 
 | row | limit | netlist | slow (4.5 V, 0 C) | tt (5.0 V, 27 C) | fast (5.5 V, 70 C) |
 |---|---|---|---|---|---|
-| function_typical: sixteen codes, worst electrode error | at most 20 mV | extracted | | 7.36 mV | |
-| electrode_error: every code after transfer | at most 20 mV | extracted | 5.18 mV | 7.36 mV | 9.36 mV |
-| function_corners: smallest step between levels | at least 0 | extracted | 99.48 mV | 99.3 mV | 98.78 mV |
-| electrode_error_mismatch_low: 3-sigma edges, 30 samples | within 30 mV | extracted | -10.45 to +1.96 mV | | |
-| electrode_error_mismatch_middle | within 30 mV | extracted | -7.99 to +3.64 mV | | |
-| electrode_error_mismatch_high | within 30 mV | extracted | -5.29 to +6.55 mV | | |
-| readback_settling: sense line 5 us into program | at most 10 mV | extracted | 1.563 mV | 0.227 mV | 0.194 mV |
-| loop_phase_margin: least of three codes | at least 55 deg | extracted | 77.38 deg | 71.54 deg | 63.92 deg |
-| droop: C2 over 5.6 ms at 70 C | at most 20 mV | extracted | 4.51 mV | 5.02 mV | 5.60 mV |
-| channel_power: pixels and row drivers excluded | at most 100 uW | extracted | | 74.68 uW | |
-| model_agreement: model against transistors, worst of 17 frames | at most 5 mV | model | | 1.965 mV | |
+| function_typical: sixteen codes, worst electrode error | at most 20 mV | extracted | | 7.31 mV | |
+| electrode_error: every code after transfer | at most 20 mV | extracted | 5.23 mV | 7.31 mV | 9.17 mV |
+| function_corners: smallest step between levels | at least 0 | extracted | 99.51 mV | 99.29 mV | 98.75 mV |
+| electrode_error_mismatch_low: 3-sigma edges, 30 samples | within 30 mV | extracted | -11.98 to +3.83 mV | | |
+| electrode_error_mismatch_middle | within 30 mV | extracted | -8.03 to +4.51 mV | | |
+| electrode_error_mismatch_high | within 30 mV | extracted | -5.25 to +7.35 mV | | |
+| readback_settling: sense line 5 us into program | at most 10 mV | extracted | 1.631 mV | 0.383 mV | 0.178 mV |
+| loop_phase_margin: least of three codes | at least 55 deg | extracted | 82.76 deg | 77.58 deg | 70.66 deg |
+| droop: C2 over 5.6 ms at 70 C | at most 20 mV | extracted | 4.48 mV | 4.99 mV | 5.57 mV |
+| channel_power: by the array's partition, pixels excluded | at most 100 uW | extracted | | 65.46 uW | |
+| model_agreement: model against transistors, worst of 17 frames | at most 5 mV | model | | 1.867 mV | |
 | logic_bench: failures in 13830 checks | 0 | logic | | 0 | |
 | logic_reset: outputs unknown after reset | 0 | logic | | 0 | |
 | flow_violations: routing DRC, antenna, unrouted, slew, cap, fanout | 0 | flow | | 0 | |
 | flow_slack: worst setup and hold at both corners, 5 % derate | at least 0 | flow | | 0.1556 ns | |
-| electrode_error_stretch (a stretch goal) | at most 10 mV | extracted | 5.18 mV | 7.36 mV | 9.36 mV |
-| follower_current_stretch (a stretch goal) | at most 0.5 uA | extracted | 0.407 uA | 0.416 uA | 0.435 uA |
-| column_write_cap, column_sense_cap (project rows) | within 5 % | extracted | | 1.020, 0.991 | |
-| column_row_cap, column_global_cap (project rows) | within 5 % | extracted | | 1.017, 1.011 | |
-| preset_loop_phase_margin (project row) | at least 55 deg | extracted | 91.9 deg | 88.49 deg | 83.64 deg |
-| electrode_error_with_hold (project row) | at most 20 mV | extracted | 6.12 mV | 8.28 mV | 10.70 mV |
+| electrode_error_stretch (a stretch goal) | at most 10 mV | extracted | 5.23 mV | 7.31 mV | 9.17 mV |
+| follower_current_stretch (a stretch goal) | at most 0.5 uA | extracted | 0.430 uA | 0.439 uA | 0.452 uA |
+| column_write_cap, column_sense_cap (project rows) | within 5 % | extracted | | 1.024, 0.996 | |
+| column_row_cap, column_global_cap (project rows) | within 5 % | extracted | | 1.015, 0.981 | |
+| preset_loop_phase_margin (project row) | at least 55 deg | extracted | 91.98 deg | 88.59 deg | 83.75 deg |
+| electrode_error_with_hold (project row) | at most 20 mV | extracted | 6.17 mV | 8.24 mV | 10.49 mV |
 | powerup_phase_overlap, powerup_phases_off (project rows) | 0 ns | extracted | 0, 0 ns | 0, 0 ns | 0, 0 ns |
-| powerup_peak_vdda, vddp, vddl (project rows) | 100, 350, 1 uA | extracted | 20.4, 118.5, 0.12 uA | 39.2, 136.3, 0.15 uA | 72.3, 151.5, 0.20 uA |
-| powerup_first_code (project row) | at most 20 mV | extracted | 3.34 mV | 4.37 mV | 4.89 mV |
-| pixel_switch_error: write and transfer steps (pixel's row) | at most 5 mV | layout | 1.632 mV | 2.051 mV | 2.837 mV |
+| powerup_peak_vdda, vddl (project rows) | 100, 1 uA | extracted | 20.4, 0.12 uA | 32.5, 0.15 uA | 66.1, 0.23 uA |
+| powerup_peak_vddp (project row): **not met, pending** | at most 350 uA | extracted | 389 uA | 445 uA | 481.2 uA |
+| powerup_first_code (project row) | at most 20 mV | extracted | 3.42 mV | 4.28 mV | 4.71 mV |
+| flow_power_committed: flow's power against the committed figure (project row) | at most 5 % | flow | | 0 % | |
+| array_electrode_error: after a full-swing flat-field transfer each way (project row) | at most 20 mV | extracted | 5.35 mV | 6.33 mV | 7.03 mV |
+| array_vddp_headroom: lowest vddp on the column above C1's highest level (project row) | at least 0.5 V | extracted | 0.561 V | 1.211 V | 1.894 V |
+| array_nsink_settling: nsink from its program value 3 us after sinks on (project row) | at most 4 mV | extracted | 1.705 mV | 1.908 mV | 2.152 mV |
+| pixel_switch_error: write and transfer steps (pixel's row) | at most 5 mV | layout | 1.63 mV | 2.049 mV | 2.834 mV |
+| tile_open_area: light-shield openings in the 2 x 2 tile (pixel's row) | at most 0 um2 | layout | | 0 um2 | |
+| pixel_stray_nets: drawn nets without a pin (pixel's row) | at most 0 | layout | | 0 | |
 | amp_loop_phase_margin (column amplifier's row) | at least 55 deg | layout | 85.15 deg | 80.04 deg | 72.92 deg |
 
 Netlists: "extracted" is the channel with column_amp and the pixel as `signoff extract` reads them from
 their drawn layouts and the segment selector, the C-2C DAC and the bias and level-shift block as
-schematics; "layout" is the block alone, extracted, in its own configuration; "model" is the channel
-model in Icarus, with its parameters fitted in the same run; "logic" is the sequencer's RTL in Icarus;
-"flow" is the sequencer through the kit's stock OpenROAD flow (sky130hd), timed at ss_100C_1v60 and
-ff_n40C_1v95.
+schematics; "layout" is the block alone, extracted, in its own configuration, or for tile_open_area and
+pixel_stray_nets its drawn GDS and netlist; "model" is the channel model in Icarus, with its parameters
+fitted in the same run; "logic" is the sequencer's RTL in Icarus; "flow" is the sequencer through the
+kit's stock OpenROAD flow (sky130hd), timed at ss_100C_1v60 and ff_n40C_1v95.
+
+**The row that is not met.** powerup_peak_vddp, the largest 1 us average of the vddp current through
+both supply orders, was bounded at 350 uA when the sink-bias generator could not drive the array's
+nsink and the column's followers were still near off at transfer. With the generator that the array
+needs, the window holds the column's 240 followers at their program current (about 105 uA), the
+electrodes' first charge (about 111 pC) and the generator's boost of 96 uA, which one channel's bench
+counts whole. Boosts of 96, 48 and 24 uA, and none, were each run at the corners
+(doc/notes/powerup-peak-transfer.md): none meets this row and array_nsink_settling together, and with no
+boost the fast corner still reads 336.5 uA. The bound is not raised; the row stays in signoff/pending
+with 481.2 uA at fast until the whole specification is built.
+
+**Channel power** is the specification's row as the array's partition reads it (doc/notes/channel-power.md):
+the strip's own power, a 320th of the shared blocks, and the column's share of the row drivers, with
+vddp's current outside the pixels counted and the sequencer's share from the flow's report_power at
+tt_025C_1v80 (144.5 uW for the whole sequencer). In the same run at tt: 65.46 uW, of which the strip
+61.94, the shared blocks 1.315, the row drivers 1.712 and the sequencer 0.4846 uW. The same channel
+alone, every shared block and its row-driver slice counted whole, is 299.6 uW: the strip 61.94, the
+shared blocks 81.56, the row slice 11.61 and the sequencer 144.5 uW.
+
+**The array at transfer** (benches/array_transfer.sp, doc/notes/array-transfer.md): the channel with its
+vddp and vss currents scaled by 320 through a common impedance of 0.8 ohm and 0.3 nH on each rail
+(package and bus), beside the column's own rail RC; the load pixels holding the inverted field of a flat
+image, so that every electrode swings 1.9 V at each transfer both ways; and the sink-bias generator
+driving the rest of the array's nsink, 239 x 319 sinks along a 4.8 mm feed, as well as the column's. In
+the same run nsink at xf off stood 1.543, 1.687 and 1.895 mV from its program value at slow, tt and fast,
+where the earlier 4 uA generator stood 973.8 mV at tt.
 
 The model bench's own figures in the same run, all from the model at tt with its parameters fitted
-there: a worst codes error of 5.45 mV against the transistors' 7.36 mV, and over the 240-row frame with
+there: a worst codes error of 5.45 mV against the transistors' 7.31 mV, and over the 240-row frame with
 inversion, with the C1 hold and C2 droop of 70 C, a worst electrode error of 7.18 mV and a largest dc
 drive of the liquid crystal (the mean of electrode minus VCOM over the two sub-frames, for one code) of
 3.43 mV.
 
 Planted faults, each a patch under tests/faults/ that signoff applies to a copy of the project:
 transfer_pmos_gate_xf (droop), row_phases_ungated (powerup_phases_off), write_pmos_on_read_line
-(model_agreement) and inversion_out_of_step (logic_bench) in the channel's configuration, and
-follower_well_tap_vss (LVS) in the pixel's. Each was caught in that run. One more patch, live_sink_replica_bias, is a
-listed miss in tests/faults/misses.md: the live row's sink line serves program and transfer alike, so
-the follower cancels the slip and no row catches it (doc/notes/model-planted-fault.md).
+(model_agreement), inversion_out_of_step (logic_bench) and sink_boost_switch_phase
+(array_nsink_settling) in the channel's configuration, and follower_well_tap_vss (LVS),
+shield_cut_past_electrode (tile_open_area) and stray_line_beside_nsink (pixel_stray_nets) in the
+pixel's. Each was caught in that run. One more patch, live_sink_replica_bias, is a listed miss in
+tests/faults/misses.md: the live row's sink line serves program and transfer alike, so the follower
+cancels the slip and no row catches it (doc/notes/model-planted-fault.md).
 
 Figures that the codes bench prints without a limit of their own, in the same run, are in the
 datasheet's supply table (vdda, vddl and vddp at every corner). signoff's own lines and values.csv
@@ -101,27 +141,32 @@ own DAC and pixel decks).
 
 Runs made outside CI, each recorded in its note under doc/notes/ with its command:
 
-- a second mismatch draw of 100 samples at slow with seed 2 (amp-mismatch.md): 3-sigma edges -12.35 to
-  +4.64 mV at the lowest code, -8.95 to +5.12 mV at the middle and -6.28 to +8.00 mV at the highest;
+- a second mismatch draw of 100 samples at slow with seed 2 (amp-mismatch.md), before this issue's
+  changes: 3-sigma edges -12.35 to +4.64 mV at the lowest code, -8.95 to +5.12 mV at the middle and
+  -6.28 to +8.00 mV at the highest;
 - each block's shortest bench at five crossings of process, supply, temperature and passives
   (crossings.md, `make crossings`);
 - the codes bench with the column's rail RC against ideal rails (column-rail-drop.md);
 - power-up with vddp ahead of vdda before the row lines were gated on vddp (powerup-vddp-first.md);
-- the codes bench under the sink-bias slip that no row catches (model-planted-fault.md).
+- the codes bench under the sink-bias slip that no row catches (model-planted-fault.md);
+- the powerup and array_transfer benches with three boost sizes (powerup-peak-transfer.md);
+- each solver setting against the figures it could move (ci-time.md).
 
 ## Drawn blocks
 
 | block | script | area | configuration |
 |---|---|---|---|
 | pixel | layout/pixel.tcl, with a 2 x 2 tile at the 20 um pitch | 400 um2 at pitch; 432.64 um2 in signoff's figure, the 20.8 um square of the cell, whose n-well ring reaches 0.4 um into each neighbour's, where the two merge | signoff/pixel.toml |
-| column_amp | layout/column_amp.tcl, input pairs common-centroid with dummies, folding sources and summing mirror interdigitated | 60619 um2 (signoff's figure) | signoff/column_amp.toml |
+| column_amp | layout/column_amp.tcl, input pairs common-centroid with dummies, folding sources and summing mirror interdigitated | 544.7 x 111.3 um (the bounding box of build/gds/column_amp.gds, read with KLayout), 60619 um2 (signoff's figure): 27 column pitches, not yet the 40 um strip of the array's partition (finding 21, the next issue) | signoff/column_amp.toml |
 
 The sequencer is not drawn by hand: the flow bench takes rtl/sequencer.sv through the kit's stock
 OpenROAD flow (flow/config.mk), and its area and cell count are in the datasheet.
 
 The pixel pitch is 20 um, set by the drawn tile: C1 and C2 are 6.6 x 18 um cap_mim_m3_1 (about 245 fF
 each), C1's top plate is on vss towards the electrode, the follower sits in its own p-well in a deep
-n-well, and metal5 carries the electrode over a light shield. The column's segment, rail and row-line R
+n-well, and metal5 carries the electrode over a light shield: in the 2 x 2 tile no opening passes
+both metal4 and metal5 (tile_open_area, 0 um2, where 12.7 um2 stood open before the metal4 cut around
+C2's via strip was kept inside the electrode; doc/notes/pixel-light-shield.md). The column's segment, rail and row-line R
 and C follow the extracted tile. `make layout` writes the GDS into build/gds (none is committed), and
 `make pictures` renders doc/layout/pixel.png, pixel_tile.png and column_amp.png from it.
 
@@ -132,12 +177,18 @@ electrode between the extremes both ways, with their table:
 
     make && signoff sim signoff/iseline.toml codes --corner tt
 
-It takes 12 to 20 minutes on one core with the extracted column_amp (12 minutes in the CI run above)
-and leaves the table of frames, with each frame's electrode, VCOM and vdac at the end of sample and at
-write off, in `build/signoff/iseline.sim.codes/spec/codes/tt/codes.txt`.
+It takes 8 to 9 minutes on one core with the extracted column_amp (the codes deck 8 min 56 s at tt in
+the CI run above, beside the other decks), the C1 hold of the droop deck at 70 C included (error_with_hold_mv), and leaves the table of
+frames, with each frame's electrode, VCOM and vdac at the end of sample and at write off, in
+`build/signoff/iseline.sim.codes/spec/codes/tt/codes/codes.txt`.
+
+The channel as one of the array's 320 at transfer, a flat field swinging every electrode both ways, with
+nsink, vddp and the electrode error (3 min 27 s at tt in the CI run above):
+
+    make && signoff sim signoff/iseline.toml array_transfer --corner tt
 
 The channel model against the transistors, with the parameters fitted at the corner and a 240-row
-frame with inversion on the model (12 minutes at tt in the CI run above, most of it the codes deck):
+frame with inversion on the model (most of its time is the codes deck):
 
     make && signoff sim signoff/iseline.toml model --corner tt
 

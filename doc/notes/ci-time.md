@@ -63,3 +63,18 @@ The array's sink-bias generator and transfer drivers, merged after these runs, m
 not by the solver; at tt the codes bench's error_max_mv went from 7.35 to 7.31,
 settle's error_mv from 0.2258 to 0.383 and powerup's first_code_error_mv from 4.395 to 4.282
 (`signoff sim signoff/iseline.toml codes settle powerup --corner tt -j3` at 734cf66).
+
+## The whole run
+
+`time bash .ci/run` with an empty HOME on a clean clone, 8 cores:
+
+| commit | real | user | sys | user plus sys | verdicts |
+|---|---|---|---|---|---|
+| 56a7270 (before the solver changes; README of that run) | 40 min | not recorded | not recorded | not recorded; about 270 min by its decks' own times (section Seen) | PASS, PASS, PASS |
+| 28e9c3f | 28 min 13 s | 138 min 43 s | 1 min 30 s | 140 min 13 s | iseline FAIL: the planted fault row_phases_ungated did not apply (note on that fault), so its three powerup reruns were not made |
+| 9cba0ae | 29 min 47 s | 153 min 22 s | 1 min 34 s | 154 min 56 s | column_amp PASS, iseline OPEN (powerup_peak_vddp pending), pixel PASS |
+
+The run of 9cba0ae is within the 180 minutes of user plus sys that keep a 2-core machine inside CI's
+120 minutes, and at the 30-minute aim on 8 cores. No run was made on 2 cores. In that run the codes
+deck took 7.8 to 8.9 minutes a corner (its wall time beside the other decks), the array_transfer deck
+2.9 to 3.5 minutes, and the faults check 523 s.
