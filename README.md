@@ -114,7 +114,10 @@ vddp and vss currents scaled by 320 through a common impedance of 0.8 ohm and 0.
 image, so that every electrode swings 1.9 V at each transfer both ways; and the sink-bias generator
 driving the rest of the array's nsink, 239 x 319 sinks along a 4.8 mm feed, as well as the column's. In
 the same run nsink at xf off stood 1.543, 1.687 and 1.895 mV from its program value at slow, tt and fast,
-where the earlier 4 uA generator stood 973.8 mV at tt.
+where the earlier 4 uA generator stood 973.8 mV at tt. The transfer drivers are slowed for the
+array's inrush: in the shifters bench (run outside CI at the three corners, note on the array transfer)
+xf, the NMOS halves, rises 10 to 90 % within 0.37 to 0.45 us, inside the 0.5 us that the transfer's 15 us
+allows its edge, but xf_b, the PMOS halves, is down only 1.3 to 1.6 us after the input, beyond it.
 
 The model bench's own figures in the same run, all from the model at tt with its parameters fitted
 there: a worst codes error of 5.45 mV against the transistors' 7.31 mV, and over the 240-row frame with
