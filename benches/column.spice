@@ -10,6 +10,7 @@
 .param column_segment_r = 250
 .param column_segment_c = 190f
 .param column_write_sense_c = {30 * 1.72f}
+.param column_line_ground_c = {column_segment_c - column_write_sense_c}
 * vddp on a metal2 strap 1.85 um wide, 83 fF a pixel, most of it the deep n-well's junction to the
 * substrate; vss on the metal4 plane, 10.6 um wide along the column, beside the 7 um metal2 shield
 .param column_vddp_r = 40.5
@@ -34,9 +35,9 @@
 
 * segment 1
 rw_write_1 write write_1 {column_segment_r}
-cw_write_1 write_1 vss_1 {column_segment_c - column_write_sense_c}
+cw_write_1 write_1 vss_1 {column_line_ground_c}
 rw_sense_1 sense sense_1 {column_segment_r}
-cw_sense_1 sense_1 vss_1 {column_segment_c - column_write_sense_c}
+cw_sense_1 sense_1 vss_1 {column_line_ground_c}
 cw_write_sense_1 write_1 sense_1 {column_write_sense_c}
 rw_vddp_1 vddp vddp_1 {column_vddp_r}
 rw_vss_1 vss vss_1 {column_vss_r}
@@ -45,9 +46,9 @@ xload_1 write_1 sense_1 wr xf xf_b nsink_g vddp_1 vss_1 pixel_load n=30 field={f
 
 * segment 2
 rw_write_2 write_1 write_2 {column_segment_r}
-cw_write_2 write_2 vss_2 {column_segment_c - column_write_sense_c}
+cw_write_2 write_2 vss_2 {column_line_ground_c}
 rw_sense_2 sense_1 sense_2 {column_segment_r}
-cw_sense_2 sense_2 vss_2 {column_segment_c - column_write_sense_c}
+cw_sense_2 sense_2 vss_2 {column_line_ground_c}
 cw_write_sense_2 write_2 sense_2 {column_write_sense_c}
 rw_vddp_2 vddp_1 vddp_2 {column_vddp_r}
 rw_vss_2 vss_1 vss_2 {column_vss_r}
@@ -56,9 +57,9 @@ xload_2 write_2 sense_2 wr xf xf_b nsink_g vddp_2 vss_2 pixel_load n=30 field={f
 
 * segment 3
 rw_write_3 write_2 write_3 {column_segment_r}
-cw_write_3 write_3 vss_3 {column_segment_c - column_write_sense_c}
+cw_write_3 write_3 vss_3 {column_line_ground_c}
 rw_sense_3 sense_2 sense_3 {column_segment_r}
-cw_sense_3 sense_3 vss_3 {column_segment_c - column_write_sense_c}
+cw_sense_3 sense_3 vss_3 {column_line_ground_c}
 cw_write_sense_3 write_3 sense_3 {column_write_sense_c}
 rw_vddp_3 vddp_2 vddp_3 {column_vddp_r}
 rw_vss_3 vss_2 vss_3 {column_vss_r}
@@ -67,9 +68,9 @@ xload_3 write_3 sense_3 wr xf xf_b nsink_g vddp_3 vss_3 pixel_load n=30 field={f
 
 * segment 4
 rw_write_4 write_3 write_4 {column_segment_r}
-cw_write_4 write_4 vss_4 {column_segment_c - column_write_sense_c}
+cw_write_4 write_4 vss_4 {column_line_ground_c}
 rw_sense_4 sense_3 sense_4 {column_segment_r}
-cw_sense_4 sense_4 vss_4 {column_segment_c - column_write_sense_c}
+cw_sense_4 sense_4 vss_4 {column_line_ground_c}
 cw_write_sense_4 write_4 sense_4 {column_write_sense_c}
 rw_vddp_4 vddp_3 vddp_4 {column_vddp_r}
 rw_vss_4 vss_3 vss_4 {column_vss_r}
@@ -78,9 +79,9 @@ xload_4 write_4 sense_4 wr xf xf_b nsink_g vddp_4 vss_4 pixel_load n=30 field={f
 
 * segment 5
 rw_write_5 write_4 write_5 {column_segment_r}
-cw_write_5 write_5 vss_5 {column_segment_c - column_write_sense_c}
+cw_write_5 write_5 vss_5 {column_line_ground_c}
 rw_sense_5 sense_4 sense_5 {column_segment_r}
-cw_sense_5 sense_5 vss_5 {column_segment_c - column_write_sense_c}
+cw_sense_5 sense_5 vss_5 {column_line_ground_c}
 cw_write_sense_5 write_5 sense_5 {column_write_sense_c}
 rw_vddp_5 vddp_4 vddp_5 {column_vddp_r}
 rw_vss_5 vss_4 vss_5 {column_vss_r}
@@ -89,9 +90,9 @@ xload_5 write_5 sense_5 wr xf xf_b nsink_g vddp_5 vss_5 pixel_load n=30 field={f
 
 * segment 6
 rw_write_6 write_5 write_6 {column_segment_r}
-cw_write_6 write_6 vss_6 {column_segment_c - column_write_sense_c}
+cw_write_6 write_6 vss_6 {column_line_ground_c}
 rw_sense_6 sense_5 sense_6 {column_segment_r}
-cw_sense_6 sense_6 vss_6 {column_segment_c - column_write_sense_c}
+cw_sense_6 sense_6 vss_6 {column_line_ground_c}
 cw_write_sense_6 write_6 sense_6 {column_write_sense_c}
 rw_vddp_6 vddp_5 vddp_6 {column_vddp_r}
 rw_vss_6 vss_5 vss_6 {column_vss_r}
@@ -100,9 +101,9 @@ xload_6 write_6 sense_6 wr xf xf_b nsink_g vddp_6 vss_6 pixel_load n=30 field={f
 
 * segment 7
 rw_write_7 write_6 write_7 {column_segment_r}
-cw_write_7 write_7 vss_7 {column_segment_c - column_write_sense_c}
+cw_write_7 write_7 vss_7 {column_line_ground_c}
 rw_sense_7 sense_6 sense_7 {column_segment_r}
-cw_sense_7 sense_7 vss_7 {column_segment_c - column_write_sense_c}
+cw_sense_7 sense_7 vss_7 {column_line_ground_c}
 cw_write_sense_7 write_7 sense_7 {column_write_sense_c}
 rw_vddp_7 vddp_6 vddp_7 {column_vddp_r}
 rw_vss_7 vss_6 vss_7 {column_vss_r}
@@ -111,9 +112,9 @@ xload_7 write_7 sense_7 wr xf xf_b nsink_g vddp_7 vss_7 pixel_load n=30 field={f
 
 * segment 8
 rw_write_8 write_7 write_8 {column_segment_r}
-cw_write_8 write_8 vss_8 {column_segment_c - column_write_sense_c}
+cw_write_8 write_8 vss_8 {column_line_ground_c}
 rw_sense_8 sense_7 sense_8 {column_segment_r}
-cw_sense_8 sense_8 vss_8 {column_segment_c - column_write_sense_c}
+cw_sense_8 sense_8 vss_8 {column_line_ground_c}
 cw_write_sense_8 write_8 sense_8 {column_write_sense_c}
 rw_vddp_8 vddp_7 vddp_8 {column_vddp_r}
 rw_vss_8 vss_7 vss_8 {column_vss_r}

@@ -45,6 +45,12 @@ ROW_LINES = ["wr", "wr_b", "rd", "rd_b", "xf", "xf_b"]
 SLOW = {"xf": 2.0}
 WINDOW = 0.9
 
+
+def timing(name):
+    """Prefix of a line's figures and its window after each input edge, in us."""
+    return (f"{name}_", SLOW[name]) if name in SLOW else ("", WINDOW)
+
+
 # a tg half counts as on past this much from its off rail
 THRESHOLD = 1.0
 
@@ -117,12 +123,12 @@ def figures(waves):
     result = {}
 
     # delays, skew between halves, time a tg half conducts alone; the slowed lines apart
-    delays, skews, alone = {"": [], "xf_": []}, {"": [], "xf_": []}, {"": [], "xf_": []}
+    parts = [""] + [f"{name}_" for name in SLOW]
+    delays, skews, alone = ({part: [] for part in parts} for _ in range(3))
     for name, (on, off) in EDGES.items():
         line = waves[f"{name}_l"]
         x, x_b = OUTPUTS[name]
-        part = "xf_" if name in SLOW else ""
-        window = SLOW.get(name, WINDOW)
+        part, window = timing(name)
         for edge, rising in ((on, True), (off, False)):
             start, stop = (edge - 0.1) * US, (edge + window) * US
             t_in = crossing(time, line, vddl / 2, rising, start, stop)
@@ -133,25 +139,26 @@ def figures(waves):
                 delays[part].append(t_xb - t_in)
                 skews[part].append(abs(t_x - t_xb))
                 alone[part].append(alone_time(time, waves[x], waves[x_b], vdd, rising, t_in, stop))
-    for part in ("", "xf_"):
+    for part in parts:
         result[f"{part}delay_max_ns"] = max(delays[part]) * 1e9
         result[f"{part}skew_max_ns"] = max(skews[part]) * 1e9
         result[f"{part}half_alone_max_ns"] = max(alone[part]) * 1e9
 
     # row line edges, 10 to 90 %
-    edges = {"": [], "xf_": []}
+    edges = {part: [] for part in parts}
     for name in ROW_LINES:
         rising_first = not name.endswith("_b")
         key = name.removesuffix("_b")
         on, off = EDGES[key]
-        part = "xf_" if key in SLOW else ""
+        part, window = timing(key)
         for edge, rising in ((on, rising_first), (off, not rising_first)):
-            start, stop = edge * US, (edge + SLOW.get(key, WINDOW)) * US
+            start, stop = edge * US, (edge + window) * US
             low = crossing(time, waves[name], 0.1 * vdd, rising, start, stop)
             high = crossing(time, waves[name], 0.9 * vdd, rising, start, stop)
             edges[part].append(abs(high - low))
     result["row_edge_max_ns"] = max(edges[""]) * 1e9
-    result["xf_edge_max_ns"] = max(edges["xf_"]) * 1e9
+    for part in parts[1:]:
+        result[f"{part}edge_max_ns"] = max(edges[part]) * 1e9
 
     # idle supply current and bias, enabled and disabled
     supply = -(waves["vvdda"] + waves["vvddp"] + waves["vvddl"])
