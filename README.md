@@ -37,15 +37,18 @@ on their extracted netlists.
 
 Every figure below is from one run: `bash .ci/run` on a clean clone of commit 9cba0ae, started
 2026-12-23 23:42 UTC, with an empty HOME, on 8 cores (signoff 1.6c, ngspice 45, Icarus Verilog 13.0,
-OpenROAD 26Q2), exit 0. `time bash .ci/run` gave real 29 min 47 s, user 153 min 22 s and sys 1 min 34 s:
-155 minutes of user plus sys, within the 180 that keep a 2-core machine inside CI's 120 minutes (note on
-CI time; no 2-core run was made). Its verdicts: SIGNOFF PASS for signoff/column_amp.toml and
-signoff/pixel.toml, and SIGNOFF OPEN for signoff/iseline.toml, which is not signed off: 30 of its 31
-rows met, and powerup_peak_vddp, a row of the project's own, stands in signoff/pending with its best
-figure after three recorded attempts (below). Every row of the specification is met at every corner that
-it names. The datasheet, [doc/datasheet.md](doc/datasheet.md), was made from that run by `make
-datasheet` and gives every row at every corner, the supply currents, the model's fitted parameters and
-the plots.
+OpenROAD 26Q2), exit 0. The same command on clean clones of 585bba0 and of 0bfdbe0, whose circuits and
+benches hold the same values (0bfdbe0 only names the column's ground share as one parameter), printed
+the same values.csv in every configuration. On 0bfdbe0, started 2026-12-24 00:53 UTC, `time bash
+.ci/run` gave real 22 min 48 s, user 120 min 44 s and sys 1 min 18 s: 122 minutes of user plus sys (the
+run of 9cba0ae, the same work, 29 min 47 s, 153 min 22 s and 1 min 34 s), within the 180 that keep a
+2-core machine inside CI's 120 minutes (note on CI time; no 2-core run was made). Its verdicts: SIGNOFF
+PASS for signoff/column_amp.toml and signoff/pixel.toml, and SIGNOFF OPEN for signoff/iseline.toml,
+which is not signed off: 30 of its 31 rows met, and powerup_peak_vddp, a row of the project's own,
+stands in signoff/pending with its best figure after three recorded attempts (below). Every row of the
+specification is met at every corner that it names. The datasheet, [doc/datasheet.md](doc/datasheet.md),
+was made from that run by `make datasheet` and gives every row at every corner, the supply currents, the
+model's fitted parameters and the plots.
 
 | row | limit | netlist | slow (4.5 V, 0 C) | tt (5.0 V, 27 C) | fast (5.5 V, 70 C) |
 |---|---|---|---|---|---|

@@ -74,8 +74,10 @@ settle's error_mv from 0.2258 to 0.383 and powerup's first_code_error_mv from 4.
 | 28e9c3f | 28 min 13 s | 138 min 43 s | 1 min 30 s | 140 min 13 s | iseline FAIL: the planted fault row_phases_ungated did not apply (note on that fault), so its three powerup reruns were not made |
 | 9cba0ae | 29 min 47 s | 153 min 22 s | 1 min 34 s | 154 min 56 s | column_amp PASS, iseline OPEN (powerup_peak_vddp pending), pixel PASS |
 | 585bba0 (9cba0ae with documents only) | 27 min 20 s | 147 min 54 s | 1 min 27 s | 149 min 21 s | the same, every row's figure in values.csv identical to 9cba0ae's |
+| 0bfdbe0 (the column's ground share as one parameter, the shifters measurement's helper) | 22 min 48 s | 120 min 44 s | 1 min 18 s | 122 min 2 s | the same, values.csv of every configuration identical to 585bba0's |
 
-The run of 9cba0ae is within the 180 minutes of user plus sys that keep a 2-core machine inside CI's
+The runs of 9cba0ae, 585bba0 and 0bfdbe0 did the same work and differ in CPU time by up to a fifth; the
+machine's load beside them was not recorded, so that spread has no measured cause here. The run of 9cba0ae is within the 180 minutes of user plus sys that keep a 2-core machine inside CI's
 120 minutes, and at the 30-minute aim on 8 cores. No run was made on 2 cores. In that run the codes
 deck took 7.8 to 8.9 minutes a corner (its wall time beside the other decks), the array_transfer deck
 2.9 to 3.5 minutes, and the faults check 523 s.
