@@ -25,7 +25,10 @@ $(BUILD)/sc_hd.spice: | $(BUILD)
 MAGIC ?= magic
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/gds/pixel.gds $(BUILD)/gds/column_amp.gds
+# the strip's blocks, each drawn by its own script into a strip at most 40 um wide
+STRIP_BLOCKS := column_amp c2c_dac segment_selector
+
+layout: $(BUILD)/gds/pixel.gds $(STRIP_BLOCKS:%=$(BUILD)/gds/%.gds)
 
 # the script writes the pixel and its 2 x 2 tile at pitch (pixel_tile.gds)
 $(BUILD)/gds/pixel.gds: layout/pixel.tcl
@@ -33,15 +36,15 @@ $(BUILD)/gds/pixel.gds: layout/pixel.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null
 	@test -f $@ && test -f $(BUILD)/gds/pixel_tile.gds
 
-# magic leaves its cells in a folder of their own; the gds is removed first so that a failed script
-# leaves none behind
-$(BUILD)/gds/column_amp.gds: layout/column_amp.tcl
+# magic leaves a block's cells in a folder of its own; the gds is removed first so that a failed
+# script leaves none behind
+$(STRIP_BLOCKS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: layout/%.tcl
 	@test -f "$(MAGIC_RC)" || { echo "no sky130A magicrc under PDK_ROOT" >&2; exit 1; }
-	rm -rf $@ $(BUILD)/mag/column_amp
-	mkdir -p $(BUILD)/mag/column_amp $(BUILD)/gds
-	cd $(BUILD)/mag/column_amp && GDS_DIR=$(abspath $(BUILD)/gds) $(MAGIC) -dnull -noconsole \
-		-rcfile $(MAGIC_RC) $(abspath layout/column_amp.tcl) < /dev/null > magic.log 2>&1
-	@test -s $@ || { echo "layout/column_amp.tcl wrote no gds, see $(BUILD)/mag/column_amp/magic.log" >&2; exit 1; }
+	rm -rf $@ $(BUILD)/mag/$*
+	mkdir -p $(BUILD)/mag/$* $(BUILD)/gds
+	cd $(BUILD)/mag/$* && GDS_DIR=$(abspath $(BUILD)/gds) $(MAGIC) -dnull -noconsole \
+		-rcfile $(MAGIC_RC) $(abspath $<) < /dev/null > magic.log 2>&1
+	@test -s $@ || { echo "$< wrote no gds, see $(BUILD)/mag/$*/magic.log" >&2; exit 1; }
 
 # the committed pictures of the drawn blocks in doc/layout/, rendered by KLayout from the GDS
 KLAYOUT ?= klayout
@@ -49,7 +52,7 @@ LYP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 pictures: layout
 	@test -f "$(LYP)" || { echo "no sky130A.lyp under PDK_ROOT" >&2; exit 1; }
-	for pic in pixel:600 pixel_tile:600 column_amp:900; do cell=$${pic%:*}; \
+	for pic in pixel:600 pixel_tile:600 column_amp:900 c2c_dac:900 segment_selector:600; do cell=$${pic%:*}; \
 		$(KLAYOUT) -zz -r layout/picture.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/layout/$$cell.png \
 			-rd lyp=$(LYP) -rd size=$${pic#*:} || exit 1; \
 		test -s doc/layout/$$cell.png || exit 1; \
