@@ -327,12 +327,26 @@ proc plan_jumpers {} {
     }
 }
 
-# tracks: slots 0.8 um apart across the strip. A sensitive net has only quiet nets or nothing in the
-# slots beside it where their spans overlap
+# tracks: slots 0.8 um apart across the strip. Beside a sensitive net lie only supplies, the pairs'
+# common sources or nothing; the bias lines are not quiet enough there, since an input step couples
+# a good part of their 1 uA into them. The output and the phase lines keep off the fold's nodes too
 proc net_class {net} {
-    if {[lsearch -exact {inp inn bu bd gp gn sense} $net] >= 0} {return sensitive}
-    if {[lsearch -exact {vdda vss ibn ibp vcp vcn vpab vnab rp rn vsink tp tn} $net] >= 0} {return quiet}
-    return other
+    foreach {class nets} {
+        supply {vdda vss tp tn}
+        sensitive {inp inn bu bd du dd gp gn sense}
+        bias {ibn ibp vcp vcn vpab vnab rp rn vsink}
+        node {a1 a2 b1 b2 xl_p xl_n pd}
+    } {
+        if {[lsearch -exact $nets $net] >= 0} {return $class}
+    }
+    return loud
+}
+
+proc neighbours_allowed {a b} {
+    if {$a eq "sensitive"} {return [expr {$b eq "supply"}]}
+    if {$b eq "sensitive"} {return [expr {$a eq "supply"}]}
+    if {($a eq "node" && $b eq "loud") || ($a eq "loud" && $b eq "node")} {return 0}
+    return 1
 }
 
 proc assign_slots {} {
@@ -342,7 +356,8 @@ proc assign_slots {} {
     dict for {net list} $net_pieces {
         for {set k 0} {$k < [llength $list]} {incr k} {
             lassign [lindex $list $k] lo hi y1 y2
-            set rank [expr {[net_class $net] eq "sensitive" ? 0 : 1}]
+            # the boost pairs' nodes first, so that their drops cross no other track
+            set rank [expr {[lsearch -exact {bu bd du dd} $net] >= 0 ? 0 : [net_class $net] eq "sensitive" ? 1 : 2}]
             lappend order [list $rank [expr {$y1 - $y2}] $net $k]
         }
     }
@@ -386,9 +401,7 @@ proc slot_free {s y1 y2 net} {
             if {$t == $s} {
                 if {$a < $y2 + [u 0.5] && $y1 < $b + [u 0.5]} {return 0}
             } elseif {$a < $y2 && $y1 < $b} {
-                set other_class [net_class $other]
-                if {$class eq "sensitive" && $other_class ne "quiet"} {return 0}
-                if {$other_class eq "sensitive" && $class ne "quiet"} {return 0}
+                if {![neighbours_allowed $class [net_class $other]]} {return 0}
             }
         }
     }
@@ -459,18 +472,18 @@ set left_lane {
     {out_p p 6 1 4 {vdda out vdda out vdda} {gp gp gp gp} vdda}
     {fold p 3 20 8 {a1 a1s1 vdda a2s1 a2 a2s2 vdda a1s2 a1} {ibp ibp ibp ibp ibp ibp ibp ibp} vdda}
     {boost_down_po p 4 2 4 {vdda a2 vdda a2 vdda} {pd pd pd pd} vdda}
-    {bias_bd p 0.5 20 1 {vdda bd} {ibp} vdda}
+    {bias_bd p 0.5 20 1 {bd vdda} {ibp} vdda}
     {boost_down p 1 2 9 {dd bd vss bd vss bd vss bd vss bd} {inp inn inn inn inn inn inn inn inn} bd}
     {pair_n n 1 7.5 6 {a1 a1 tn a2 tn a1 a1} {a1 inn inp inp inn a1} vss}
     {select_n n 1 0.5 3 {rep inn sense vss} {fb_rep fb_sen pre} vss}
     {select_p p 2 0.5 2 {rep inn sense} {fb_rep_b fb_sen_b} vdda}
     {pair_p p 2 8.5 6 {b1 b1 tp b2 tp b1 b1} {b1 inn inp inp inn b1} tp}
     {boost_up p 1 2 9 {du bu vss bu vss bu vss bu vss bu} {inn inp inp inp inp inp inp inp inp} bu}
-    {bias_bu p 0.5 20 1 {bu vdda} {ibp} vdda}
+    {bias_bu p 0.5 20 1 {vdda bu} {ibp} vdda}
 }
 
-# right lane: the left copy of the cascodes and class-ab control, the summing mirror, the boost
-# mirrors and the bias references
+# right lane: the left copy of the cascodes and class-ab control, the summing mirror, then the bias
+# references with each boost mirror beside its pair
 set right_lane {
     {casc_7 p 4 1 1 {xl_p a1} {vcp} vdda}
     {ab_13 p 2 1 1 {xl_n xl_p} {vpab} vdda}
@@ -483,17 +496,17 @@ set right_lane {
     {ab_rp1 p 6 1 1 {rp vdda} {rp} vdda}
     {ab_rp2 p 2 1 1 {vpab rp} {vpab} vdda}
     {mirror n 2.25 20 8 {b1 b1s1 vss b2s1 b2 b2s2 vss b1s2 b1} {xl_n xl_n xl_n xl_n xl_n xl_n xl_n xl_n} vss}
-    {boost_up_o n 6.5 2 4 {vss b2 vss b2 vss} {du du du du} vss}
-    {boost_up_d n 1 2 1 {du vss} {du} vss}
-    {bias_du n 0.5 20 1 {du vss} {ibn} vss}
-    {bias_dd n 0.5 20 1 {vss dd} {ibn} vss}
-    {boost_down_d n 1 2 1 {dd vss} {dd} vss}
-    {boost_down_o n 4 2 1 {pd vss} {dd} vss}
-    {boost_down_pd p 2 2 1 {pd vdda} {pd} vdda}
     {bias_n n 2 10 2 {ibn vss tn} {ibn ibn} vss}
+    {boost_down_pd p 2 2 1 {pd vdda} {pd} vdda}
+    {boost_down_o n 4 2 1 {pd vss} {dd} vss}
+    {boost_down_d n 1 2 1 {dd vss} {dd} vss}
+    {bias_dd n 0.5 20 1 {vss dd} {ibn} vss}
     {bias_p p 2 20 2 {ibp vdda tp} {ibp ibp} vdda}
     {bias_cp n 1 10 2 {vcp vss vpab} {ibn ibn} vss}
     {bias_cp_d p 0.42 20 1 {vcp vdda} {vcp} vdda}
+    {boost_up_o n 6.5 2 4 {vss b2 vss b2 vss} {du du du du} vss}
+    {boost_up_d n 1 2 1 {du vss} {du} vss}
+    {bias_du n 0.5 20 1 {vss du} {ibn} vss}
     {bias_cn p 1 20 2 {vcn vdda vnab} {ibp ibp} vdda}
     {bias_cn_d n 0.42 20 1 {vcn vss} {vcn} vss}
     {replica_sink n 0.42 4 1 {rep rse} {vsink} vss}
@@ -561,7 +574,6 @@ foreach lane [list $left_lane $right_lane] side {left right} {
         set y [expr {$y + $x2 - $x1 + $gap}]
     }
     set top [expr {max($top, $y)}]
-    puts "lane $side ends at [expr {$y / 200.0}] um"
 }
 
 # the replica follower above the lanes in its own p-well: a deep n-well under the group, its n-well
