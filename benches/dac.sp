@@ -46,7 +46,7 @@ xsel vref0 vref1 vref2 vref3 vref4 sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3
 xdac vlo vhi b0 b1 b2 b0_b b1_b b2_b rst rst_b vdac vdda 0 c2c_dac
 
 * amplifier input stand-in
-cin vdac 0 30f
+cin vdac 0 60f
 
 .control
 set num_threads=1

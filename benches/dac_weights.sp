@@ -1,5 +1,5 @@
 c-2c dac bit weights, the amplifier's input as its mean load
-.param seg=0 bit=0 tr=5n cin=55f
+.param seg=0 bit=0 tr=5n cin=60f
 .param vlo_level={seg==0 ? 0.9 : seg==1 ? 1.3 : seg==2 ? 1.9 : 2.5}
 .param vhi_level={seg==0 ? 1.3 : seg==1 ? 1.9 : seg==2 ? 2.5 : 2.9}
 
@@ -22,8 +22,8 @@ vb2b b2_b 0 pwl(0 {vdd} 4.375u {vdd} {4.375u+tr} {vdd*(bit!=3)})
 
 xdac vlo vhi b0 b1 b2 b0_b b1_b b2_b rst rst_b vdac vdda 0 c2c_dac
 
-* the amplifier's input, its mean effective load over the four segments with the extracted amplifier in its
-* replica loop
+* the amplifier's input as the load at which the ladder alone gives the weights that it gives with the
+* extracted amplifier in its replica loop, the four segments' mean at tt (doc/notes/dac-layout-trim.md)
 cin vdac 0 {cin}
 
 .control

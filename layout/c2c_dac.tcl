@@ -7,9 +7,11 @@ snap internal
 foreach file [glob -nocomplain c2c_dac*.mag] {file delete $file}
 set gdsdir [expr {[info exists env(GDS_DIR)] ? $env(GDS_DIR) : "."}]
 
-# trim units as position and count, at most 8 on each of ct, cb0, cb1 and cb2
+# trim units as position and count on ct, cb0, cb1 and cb2
 # the schematic carries the same units, and a retrim changes only this list and those lines
-set trim {}
+set trim {ct 6 cb0 55 cb1 34 cb2 19}
+# side of a trim unit in um
+set trim_side 2
 
 # internal units are 5 nm
 proc u {microns} {return [expr {int(round($microns * 200.0))}]}
@@ -407,7 +409,9 @@ set left_bus [dict create n0 [u 0.8] n1 [u 2.6] vdac [u 4.4]]
 set right_bus [dict create vss [u 31.4] p2 [u 32.9] p1 [u 34.4] p0 [u 35.9] vlo [u 37.4]]
 set ladder_x [u 18.6]
 set trim_x [u 9.1]
-set trim_pitch [u 4.3]
+set trim_pitch [u [expr {$trim_side + 2.3}]]
+# as many units a row as fit left of the vss bus
+set trim_row [expr {int((31.0 - 9.1 - $trim_side - 0.3) / ($trim_side + 2.3)) + 1}]
 # node bars of n0 and n1 trim units drop to metal3 here, 1.34 um clear of the nearest trim mim
 set trim_via_x [u 5.6]
 
@@ -439,63 +443,63 @@ rect metal2 [expr {$sx - 20}] $sy [expr {$sx + 20}] $shield_y
 via2 $sx $shield_y
 rect metal3 [expr {$row_left - [u 0.6]}] [expr {$shield_y - 30}] [expr {[dict get $rightmost n1] + [u 0.6]}] [expr {$shield_y + 30}]
 
-# trim units: two rows of four slots a position, the metal3 plates of a row joined, a metal4 bar
-# between the rows over fingers from the top plates
-set unit [mim_cell c2c_dac_trim 2]
+# trim units: pairs of rows, the metal3 plates of a row joined, a metal4 bar between the rows
+# of a pair over fingers from the top plates; each position takes as many pairs as its count needs
+set unit [mim_cell c2c_dac_trim $trim_side]
 set trim_positions {ct {n0 vlo} cb0 {n0 p0} cb1 {n1 p1} cb2 {vdac p2}}
 set trim_bottom [expr {[dict get $link_y n1] + [u 2.4]}]
-set row_pitch [u 3.8]
-set position_pitch [u 7.8]
+set row_pitch [u [expr {$trim_side + 1.8}]]
+set pair_pitch [u [expr {2 * $trim_side + 3.8}]]
 lassign [dict get $unit plate] px1 py1 px2 py2
 lassign [dict get $unit top] tx1 ty1 tx2 ty2
 set finger_x [expr {($tx1 + $tx2) / 2}]
-set index 0
+set pair 0
 dict for {position nets} $trim_positions {
     lassign $nets node driven
     set count [expr {[dict exists $trim $position] ? [dict get $trim $position] : 0}]
-    if {$count > 8} {error "trim $position: $count units, room for 8"}
-    set lower_y [expr {$trim_bottom + $index * $position_pitch - $py1}]
-    set bar_y1 [expr {$lower_y + $py2 + [u 0.3]}]
-    set bar_y2 [expr {$bar_y1 + [u 0.8]}]
-    incr index
-    if {$count == 0} continue
-    set last_finger 0
-    foreach row {0 1} {
-        set used [expr {min(4, $count - 4 * $row)}]
-        if {$used <= 0} continue
-        set y [expr {$lower_y + $row * $row_pitch}]
-        for {set k 0} {$k < $used} {incr k} {
-            set x [expr {$trim_x + $k * $trim_pitch}]
-            place_mim c2c_dac_trim $x $y
-            set fx [expr {$x + $finger_x}]
-            set last_finger [expr {max($last_finger, $fx)}]
-            if {$row == 0} {
-                rect metal4 [expr {$fx - 60}] [expr {$y + $ty2 - 20}] [expr {$fx + 60}] $bar_y2
-            } else {
-                rect metal4 [expr {$fx - 60}] $bar_y1 [expr {$fx + 60}] [expr {$y + $ty1 + 20}]
+    for {set first 0} {$first < $count} {incr first [expr {2 * $trim_row}]} {
+        set lower_y [expr {$trim_bottom + $pair * $pair_pitch - $py1}]
+        set bar_y1 [expr {$lower_y + $py2 + [u 0.3]}]
+        set bar_y2 [expr {$bar_y1 + [u 0.8]}]
+        incr pair
+        set last_finger 0
+        foreach row {0 1} {
+            set used [expr {min($trim_row, $count - $first - $trim_row * $row)}]
+            if {$used <= 0} continue
+            set y [expr {$lower_y + $row * $row_pitch}]
+            for {set k 0} {$k < $used} {incr k} {
+                set x [expr {$trim_x + $k * $trim_pitch}]
+                place_mim c2c_dac_trim $x $y
+                set fx [expr {$x + $finger_x}]
+                set last_finger [expr {max($last_finger, $fx)}]
+                if {$row == 0} {
+                    rect metal4 [expr {$fx - 60}] [expr {$y + $ty2 - 20}] [expr {$fx + 60}] $bar_y2
+                } else {
+                    rect metal4 [expr {$fx - 60}] $bar_y1 [expr {$fx + 60}] [expr {$y + $ty1 + 20}]
+                }
+                if {$k > 0} {
+                    rect metal3 [expr {$x - $trim_pitch + $px2 - 10}] [expr {$y + $py1}] [expr {$x + $px1 + 10}] [expr {$y + $py2}]
+                }
             }
-            if {$k > 0} {
-                rect metal3 [expr {$x - $trim_pitch + $px2 - 10}] [expr {$y + $py1}] [expr {$x + $px1 + 10}] [expr {$y + $py2}]
-            }
+            # the row's bottom plates to the driven bus
+            set bx [dict get $right_bus $driven]
+            set end_x [expr {$trim_x + ($used - 1) * $trim_pitch + $px2}]
+            rect metal3 [expr {$end_x - 10}] [expr {$y - 60}] [expr {$bx + 38}] [expr {$y + 60}]
+            via3 $bx $y
         }
-        # the row's bottom plates to the driven bus
-        set bx [dict get $right_bus $driven]
-        set end_x [expr {$trim_x + ($used - 1) * $trim_pitch + $px2}]
-        rect metal3 [expr {$end_x - 10}] [expr {$y - 60}] [expr {$bx + 38}] [expr {$y + 60}]
-        via3 $bx $y
-    }
-    set bar_y [expr {($bar_y1 + $bar_y2) / 2}]
-    if {$node eq "vdac"} {
-        rect metal4 [expr {[dict get $left_bus vdac] - 38}] $bar_y1 [expr {$last_finger + 60}] $bar_y2
-    } else {
-        rect metal4 [expr {$trim_via_x - 38}] $bar_y1 [expr {$last_finger + 60}] $bar_y2
-        via3 $trim_via_x $bar_y
-        set bx [dict get $left_bus $node]
-        rect metal3 [expr {$bx - 38}] [expr {$bar_y - 38}] [expr {$trim_via_x + 38}] [expr {$bar_y + 38}]
-        via3 $bx $bar_y
+        set bar_y [expr {($bar_y1 + $bar_y2) / 2}]
+        if {$node eq "vdac"} {
+            rect metal4 [expr {[dict get $left_bus vdac] - 38}] $bar_y1 [expr {$last_finger + 60}] $bar_y2
+        } else {
+            rect metal4 [expr {$trim_via_x - 38}] $bar_y1 [expr {$last_finger + 60}] $bar_y2
+            via3 $trim_via_x $bar_y
+            set bx [dict get $left_bus $node]
+            rect metal3 [expr {$bx - 38}] [expr {$bar_y - 38}] [expr {$trim_via_x + 38}] [expr {$bar_y + 38}]
+            via3 $bx $bar_y
+        }
     }
 }
-set trim_top [expr {$trim_bottom + 3 * $position_pitch + $row_pitch + $py2 - $py1}]
+set trim_top [expr {$pair == 0 ? $trim_bottom : $trim_bottom + ($pair - 1) * $pair_pitch + $row_pitch + $py2 - $py1}]
 
 # ladder, bottom to top; a unit's top plate first, then its bottom plate
 set big [mim_cell c2c_dac_unit 22]
