@@ -36,6 +36,10 @@ SUBFRAME_LINES = ROWS + BLANKING_LINES
 CURRENT_FLOOR = 1e-9
 CLOSURE = 1e-3
 STANDING_MARGIN = 1e-2
+# a block whose vdda reaches only its n-wells (the drawn selector and dac) hands back a few nA in a
+# window, the charge that its extracted coupling takes from the phase edges, so its sign is judged
+# beyond that
+RETURN_FLOOR = 1e-8
 
 
 def frame_errors(table, codes=CODE_ORDER):
@@ -92,7 +96,7 @@ def power_windows(table, frames=len(CODE_ORDER)):
                 raise ValueError(f"window {windows[row]} of frame {frame_numbers[row]}: the blocks on {supply} "
                                  f"draw {drawn * 1e6:.4g} uA and the supply delivers {delivered * 1e6:.4g} uA")
         for block in BLOCKS:
-            if table[block][row] < -CURRENT_FLOOR:
+            if table[block][row] < -RETURN_FLOOR:
                 raise ValueError(f"{block} delivers {-table[block][row] * 1e6:.4g} uA in window {windows[row]} "
                                  f"of frame {frame_numbers[row]}: its probe sign is wrong")
         if table["bias_leg"][row] > table["shared"][row] + CURRENT_FLOOR:

@@ -195,6 +195,19 @@ def test_probe_sign_swapped_with_its_supply_fails():
         power_windows(table)
 
 
+def test_well_only_block_may_return_coupled_charge():
+    table = power_table()
+    for returned, fails in ((3e-9, False), (20e-9, True)):
+        trial = {name: np.array(values, dtype=float) for name, values in table.items()}
+        trial["selector"][4] = -returned
+        trial["vdda"][4] += returned
+        if fails:
+            with pytest.raises(ValueError, match="probe sign"):
+                power_windows(trial)
+        else:
+            power_windows(trial)
+
+
 def test_supply_sign_fails():
     table = power_table()
     table["vdda"] = -table["vdda"]
