@@ -52,7 +52,7 @@ LYP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 pictures: layout
 	@test -f "$(LYP)" || { echo "no sky130A.lyp under PDK_ROOT" >&2; exit 1; }
-	for pic in pixel:600 pixel_tile:600 column_amp:900 c2c_dac:900 segment_selector:600; do cell=$${pic%:*}; \
+	for pic in pixel:600 pixel_tile:600 column_amp:1600 c2c_dac:1000 segment_selector:600; do cell=$${pic%:*}; \
 		$(KLAYOUT) -zz -r layout/picture.py -rd gds=$(BUILD)/gds/$$cell.gds -rd png=doc/layout/$$cell.png \
 			-rd lyp=$(LYP) -rd size=$${pic#*:} || exit 1; \
 		test -s doc/layout/$$cell.png || exit 1; \
