@@ -663,9 +663,22 @@ def model_tables(model, source, corner=MODEL_CORNER):
 
 # drawn blocks and the sequencer's flow
 
+def drawn_size(folder):
+    """Width x height of a block in um, where its configuration's drawn bench prints them, else ''."""
+    runs = sorted((Path(folder) / "spec" / "drawn").glob("*/command.log"))
+    if not runs:
+        return ""
+    printed = read_printed(runs[0])
+    if "width_um" not in printed and "height_um" not in printed:
+        return ""
+    if "width_um" not in printed or "height_um" not in printed:
+        raise ValueError(f"{runs[0]} prints only one of width_um and height_um")
+    return f"{printed['width_um']:.4g} x {printed['height_um']:.4g}"
+
+
 def layout_table(configs, folders, flow):
-    """Area of each drawn block from its configuration's report, and the sequencer's from the flow."""
-    lines = ["| block | area (um2) | source |", "|---|---|---|"]
+    """Size and area of each drawn block from its configuration's run, and the sequencer's from the flow."""
+    lines = ["| block | width x height (um) | area (um2) | source |", "|---|---|---|---|"]
     for folder in folders:
         if configs[folder.name]["kind"] != "analog":
             continue
@@ -674,11 +687,12 @@ def layout_table(configs, folders, flow):
         if len(found) != 1:
             raise ValueError(f"{folder.name}: {len(found)} area figures in its report, expected 1")
         block = found[0].split(".")[0]
-        lines.append(f"| {block} | {float(figures[found[0]]):.6g} | drawn and extracted, {folder.name} configuration |")
+        lines.append(f"| {block} | {drawn_size(folder)} | {float(figures[found[0]]):.6g} | "
+                     f"drawn and extracted, {folder.name} configuration |")
     for name in ("core_area_um2", "cells"):
         if name not in flow:
             raise ValueError(f"the flow bench printed no {name}")
-    lines.append(f"| sequencer | {flow['core_area_um2']:.6g} | core of the OpenROAD flow, "
+    lines.append(f"| sequencer | | {flow['core_area_um2']:.6g} | core of the OpenROAD flow, "
                  f"{int(flow['cells'])} sky130_fd_sc_hd cells with taps |")
     return "\n".join(lines)
 

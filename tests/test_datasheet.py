@@ -507,9 +507,15 @@ def test_layout_table_reads_each_drawn_block_and_the_flow(tmp_path):
         (tmp_path / name / "report.json").write_text(json.dumps(report))
     configs = {"column_amp": {"kind": "analog"}, "pixel": {"kind": "analog"}, "chan": {"kind": "models"}}
     folders = [tmp_path / "chan", tmp_path / "column_amp", tmp_path / "pixel"]
+    drawn = tmp_path / "column_amp" / "spec" / "drawn" / "tt"
+    drawn.mkdir(parents=True)
+    (drawn / "command.log").write_text("width_um = 39.6600\nheight_um = 611.6600\narea_um2 = 24258.4356\n")
     table = layout_table(configs, folders, {"core_area_um2": 8381.79, "cells": 489})
-    assert "| column_amp | 60619.1 |" in table and "| pixel | 432.64 |" in table
-    assert "| sequencer | 8381.79 |" in table and "489 sky130_fd_sc_hd cells" in table
+    assert "| column_amp | 39.66 x 611.7 | 60619.1 |" in table and "| pixel |  | 432.64 |" in table
+    assert "| sequencer | | 8381.79 |" in table and "489 sky130_fd_sc_hd cells" in table
+    (drawn / "command.log").write_text("width_um = 39.6600\n")
+    with pytest.raises(ValueError):
+        layout_table(configs, folders, {"core_area_um2": 8381.79, "cells": 489})
     with pytest.raises(ValueError):
         layout_table(configs, folders, {"cells": 489})
 
