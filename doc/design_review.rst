@@ -184,14 +184,18 @@ names the part of the work that will bring the cover.
        slice does (0.4 uA diode, about 0.41 uA in the follower).
      - Row preset_loop_phase_margin, at least 55 degrees, at every corner.
    * - 21
-     - The drawn column amplifier is 544.7 x 111.3 um, 27 pitches of the 20 um column; 320 of them
+     - The drawn column amplifier was 544.7 x 111.3 um, 27 pitches of the 20 um column; 320 of them
        cannot sit beside the array.
      - major
-     - Open. The column amplifier is to be redrawn into a 40 um strip, drivers alternating above
-       and below the array (architecture, section "Beyond the specification: the channel in its
-       array").
-     - Open: the amplifier at the pitch, the issue after this one, with a figure of the drawn width
-       against 40 um and every row on the new extraction.
+     - Redrawn as a strip 39.66 um wide and 611.66 um tall: the device groups turned with their long
+       gates along the strip in two lanes beside a channel of metal3 tracks, the input pairs
+       common-centroid with dummies, the folding sources and summing mirror interdigitated, the
+       replica in its deep n-well, the two Miller capacitors stacked at the foot (note on the
+       strip's upward slew). The C-2C DAC (37.2 um) and the segment selector (26.0 um) are drawn as
+       strips too.
+     - drawn bench of each block's configuration, rows amp_strip_width, dac_strip_width and
+       selector_strip_width (at most 40 um), the height printed beside; every row of the channel on
+       the extraction of the three blocks and the pixel.
    * - 22
      - The pixel's light shield was open: the metal4 cut around C2's via strip ran past the
        electrode's edge, 12.7 um2 of the 2 x 2 tile with no metal from metal1 to metal5.
@@ -222,13 +226,16 @@ names the part of the work that will bring the cover.
      - codes bench at every corner, row channel_power, with the parts of both figures; flow bench,
        row flow_power_committed.
    * - 25
-     - The C-2C ladder is trimmed for estimated wiring on vdac, n0 and n1, and its trimmed units are
-       not identical, which a drawn common-centroid array cannot match.
+     - The C-2C ladder was trimmed for estimated wiring on vdac, n0 and n1, and its trimmed units
+       were not identical, which a drawn common-centroid array cannot match.
      - minor now, major once drawn
-     - Open. The DAC is to be drawn with identical units and dummies, nothing under n0 and n1 and
-       vdac shielded, and trimmed from its extraction.
-     - Open: the DAC at the pitch, with the dac bench on the extracted DAC (weights within 0.2 % of
-       1/8, 1/4 and 1/2).
+     - Drawn with ten equal 22 um units in one row, vss dummies at the ends, nothing under the plates
+       of n0 and n1, vdac routed away from the phase lines over a vss shield. Trimmed at tt from its
+       extraction and the extracted amplifier's mean input load with 114 units of 2 um beside the bit
+       plates (note on the drawn DAC's bit weights).
+     - DAC's configuration, row dac_bit_weights (at most 0.2 % from 1/8, 1/4 and 1/2), met at tt and
+       pending at slow and fast, where the load that does not scale with the MIM units moves the
+       gain by 0.6 to 0.8 %; codes bench at every corner.
    * - 26
      - At transfer one sink-bias generator drives every row's nsink, about 0.69 nF; the 4 uA
        generator reached about 90 mV by xf off.

@@ -13,151 +13,16 @@ set trim {ct 6 cb0 55 cb1 34 cb2 19}
 # side of a trim unit in um
 set trim_side 2
 
-# internal units are 5 nm
-proc u {microns} {return [expr {int(round($microns * 200.0))}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# vias with their metal pads, stretched along y for the end enclosure
-proc via1 {x y} {
-    rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    rect metal2 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    rect m2c [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-}
-proc via2 {x y} {
-    rect metal2 [expr {$x - 28}] [expr {$y - 37}] [expr {$x + 28}] [expr {$y + 37}]
-    rect metal3 [expr {$x - 34}] [expr {$y - 37}] [expr {$x + 34}] [expr {$y + 37}]
-    rect m3c [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-}
-proc via3 {x y} {
-    rect metal3 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
-    rect metal4 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
-    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-}
-
-# bounding boxes of the connected pieces of a saved cell on the given layers
-proc pieces {cell layers} {
-    set file [open $cell.mag]
-    set layer ""
-    set rects {}
-    foreach line [split [read $file] "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[lsearch $layers $layer] >= 0 && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            lappend rects [list $a $b $c $d]
-        }
-    }
-    close $file
-    set pieces {}
-    foreach r $rects {
-        set merged $r
-        set rest {}
-        foreach p $pieces {
-            if {[lindex $p 0] <= [lindex $merged 2] && [lindex $merged 0] <= [lindex $p 2] &&
-                [lindex $p 1] <= [lindex $merged 3] && [lindex $merged 1] <= [lindex $p 3]} {
-                set merged [list [expr {min([lindex $p 0], [lindex $merged 0])}] [expr {min([lindex $p 1], [lindex $merged 1])}] \
-                                 [expr {max([lindex $p 2], [lindex $merged 2])}] [expr {max([lindex $p 3], [lindex $merged 3])}]]
-            } else {
-                lappend rest $p
-            }
-        }
-        set pieces [concat $rest [list $merged]]
-    }
-    # one more pass joins pieces that a later rectangle bridged
-    set changed 1
-    while {$changed} {
-        set changed 0
-        set out {}
-        foreach p $pieces {
-            set hit -1
-            for {set k 0} {$k < [llength $out]} {incr k} {
-                set q [lindex $out $k]
-                if {[lindex $p 0] <= [lindex $q 2] && [lindex $q 0] <= [lindex $p 2] &&
-                    [lindex $p 1] <= [lindex $q 3] && [lindex $q 1] <= [lindex $p 3]} {set hit $k; break}
-            }
-            if {$hit < 0} {
-                lappend out $p
-            } else {
-                set q [lindex $out $hit]
-                lset out $hit [list [expr {min([lindex $p 0], [lindex $q 0])}] [expr {min([lindex $p 1], [lindex $q 1])}] \
-                                    [expr {max([lindex $p 2], [lindex $q 2])}] [expr {max([lindex $p 3], [lindex $q 3])}]]
-                set changed 1
-            }
-        }
-        set pieces $out
-    }
-    return $pieces
-}
-
-proc cell_bbox {cell} {
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    if {[regexp {string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $text -> a b c d]} {
-        return [list $a $b $c $d]
-    }
-    set box {}
-    set layer ""
-    foreach line [split $text "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {$layer ne "checkpaint" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
-            if {$box eq ""} {
-                set box [list $a $b $c $d]
-            } else {
-                lassign $box p q r t
-                set box [list [expr {min($p, $a)}] [expr {min($q, $b)}] [expr {max($r, $c)}] [expr {max($t, $d)}]]
-            }
-        }
-    }
-    return $box
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # one transistor group: nf fingers from the generator, its own cell and guard ring
 # strips are the nets of the nf+1 diffusion strips from the left, gates the net of each finger
 proc mos {name type w l nf strips gates body} {
     global devices
     set cell c2c_dac_$name
-    load $cell -silent
-    if {$type eq "n"} {
-        set p [dict merge [sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults] \
-                   [list w $w l $l nf $nf viagb 100 viagt 100 full_metal 1]]
-        sky130::sky130_fd_pr__nfet_g5v0d10v5_draw $p
-    } else {
-        set p [dict merge [sky130::sky130_fd_pr__pfet_g5v0d10v5_defaults] \
-                   [list w $w l $l nf $nf viagb 100 viagt 100 full_metal 1]]
-        sky130::sky130_fd_pr__pfet_g5v0d10v5_draw $p
-    }
-    save $cell
     if {[llength $strips] != $nf + 1 || [llength $gates] != $nf} {error "$name: terminal lists do not match nf $nf"}
-
-    # strips span y = 0, gate pads lie beyond the strips, the ring bars are the widest pieces
-    set strip_pieces {}
-    set top_pads {}
-    set bottom_pads {}
-    set rings {}
-    foreach p [pieces $cell {metal1 viali}] {
-        lassign $p x1 y1 x2 y2
-        if {$y1 < 0 && $y2 > 0 && $x2 - $x1 < 100} {
-            lappend strip_pieces $p
-        } elseif {$y1 >= 0 || $y2 <= 0} {
-            if {$x2 - $x1 > [u [expr {$nf * ($l + 0.29) + 0.5}]]} {
-                lappend rings $p
-            } elseif {$y1 >= 0} {
-                lappend top_pads $p
-            } else {
-                lappend bottom_pads $p
-            }
-        }
-    }
-    set strip_pieces [lsort -integer -index 0 $strip_pieces]
-    set top_pads [lsort -integer -index 0 $top_pads]
-    set bottom_pads [lsort -integer -index 0 $bottom_pads]
-    if {[llength $strip_pieces] != $nf + 1 || [llength $top_pads] != $nf || [llength $bottom_pads] != $nf || [llength $rings] != 2} {
-        error "$name: found [llength $strip_pieces] strips, [llength $top_pads] and [llength $bottom_pads] gate pads, [llength $rings] ring bars"
-    }
-    set rings [lsort -integer -index 1 $rings]
+    set found [fet_pieces $cell $type $w $l $nf]
+    dict with found {}
     dict set devices $name [dict create strips $strips gates $gates body $body strip_pieces $strip_pieces \
         top_pads $top_pads bottom_pads $bottom_pads ring_bottom [lindex $rings 0] ring_top [lindex $rings 1] \
         bbox [cell_bbox $cell]]

@@ -13,25 +13,7 @@ snap internal
 foreach file [glob -nocomplain segment_selector*.mag] {file delete $file}
 set gdsdir [expr {[info exists env(GDS_DIR)] ? $env(GDS_DIR) : "."}]
 
-# internal units are 5 nm
-proc u {microns} {return [expr {int(round($microns * 200.0))}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# vias with their metal pads, stretched along y for the end enclosure
-proc via1 {x y} {
-    rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    rect metal2 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    rect m2c [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-}
-proc via2 {x y} {
-    rect metal2 [expr {$x - 28}] [expr {$y - 37}] [expr {$x + 28}] [expr {$y + 37}]
-    rect metal3 [expr {$x - 34}] [expr {$y - 37}] [expr {$x + 34}] [expr {$y + 37}]
-    rect m3c [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # devices
 # the generator centres each device on its origin, and the offsets below are its own for these sizes

@@ -6,23 +6,15 @@ from pathlib import Path
 
 import klayout.db as db
 
+from meas import gds
+
 
 class SizeError(Exception):
     pass
 
 
 def figures(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise SizeError(f"no GDS at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SizeError(f"{path}: unreadable GDS ({error})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise SizeError(f"{path}: no cell {cell_name}")
+    layout, cell = gds.read_cell(path, cell_name, SizeError)
 
     # labels are points and never widen a block
     box = db.DBox()

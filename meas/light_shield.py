@@ -6,6 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from meas import gds
+
 # sky130 drawing layers (GDS layer, datatype); pin and label purposes are not metal
 METAL1 = (68, 20)
 METAL2 = (69, 20)
@@ -24,18 +26,7 @@ class ShieldError(Exception):
 
 
 def read_cell(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise ShieldError(f"no GDS at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ShieldError(f"{path}: unreadable GDS ({error})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise ShieldError(f"{path}: no cell {cell_name}")
-    return layout, cell
+    return gds.read_cell(path, cell_name, ShieldError)
 
 
 def metal(layout, cell, window, layer):
