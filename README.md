@@ -8,9 +8,10 @@ is written with the follower's offset and nonlinearity already in it. The same f
 current, then copies C1 onto the electrode C2 at transfer, and its error cancels without trim.
 
 Analog blocks use g5v0d10v5 MOS at 4.5 to 5.5 V and cap_mim_m3_1 capacitors. The sequencer is
-SystemVerilog for sky130_fd_sc_hd at 1.62 to 1.98 V. The pixel (at a 20 um pitch) and the column
-amplifier are drawn in Magic from the kit's device generators, and every row that simulates them runs
-on their extracted netlists.
+SystemVerilog for sky130_fd_sc_hd at 1.62 to 1.98 V. The pixel (at a 20 um pitch) and the channel
+strip's analog blocks, the segment selector, the C-2C DAC and the column amplifier, each a strip at most
+40 um wide for an array that places one channel every two pixel pitches, are drawn in Magic from the
+kit's device generators, and every row that simulates them runs on their extracted netlists.
 
 ```
  code[3:0] hsync vsync pclk rst_n                    enable (5 V)
@@ -103,6 +104,15 @@ counts whole. Boosts of 96, 48 and 24 uA, and none, were each run at the corners
 boost the fast corner still reads 336.5 uA. The bound is not raised; the row stays in signoff/pending
 with 481.2 uA at fast until the whole specification is built.
 
+**The DAC's row that is not met.** dac_bit_weights, a row of the project's own in the DAC's
+configuration, holds each bit's weight within 0.2 % of 1/8, 1/4 and 1/2 with the amplifier's mean
+input load (60 fF) on vdac. The ladder of equal 22 um units is trimmed at tt with 114 units of 2 um
+beside its bit plates, because about 5 % of the charge at vdac goes to the amplifier's input, the wells
+and the wires. Those do not scale with the MIM units, which move by about 12 % to the cap-high and
+cap-low corners, so the trim that meets the row at tt leaves the gain 0.6 to 0.8 % off at slow and
+fast. Trims with 4 um units and centred between slow and fast did no better
+(doc/notes/dac-layout-trim.md); the row stays in signoff/pending with its figure at fast.
+
 **Channel power** is the specification's row as the array's partition reads it (doc/notes/channel-power.md):
 the strip's own power, a 320th of the shared blocks, and the column's share of the row drivers, with
 vddp's current outside the pixels counted and the sequencer's share from the flow's report_power at
@@ -147,9 +157,11 @@ own DAC and pixel decks).
 
 Runs made outside CI, each recorded in its note under doc/notes/ with its command:
 
-- a second mismatch draw of 100 samples at slow with seed 2 (amp-mismatch.md), before this issue's
-  changes: 3-sigma edges -12.35 to +4.64 mV at the lowest code, -8.95 to +5.12 mV at the middle and
-  -6.28 to +8.00 mV at the highest;
+- a second mismatch draw of 100 samples at slow with seed 13 on the strip's drawn blocks
+  (amp-mismatch.md): 3-sigma edges -11.25 to +4.23 mV at the lowest code, -3.96 to +9.28 mV at the
+  middle and -2.89 to +10.44 mV at the highest, sigma 2.58, 2.21 and 2.22 mV;
+- the DAC's weights with the extracted amplifier as its load (dac-layout-trim.md), from which the DAC's
+  weights bench takes its 60 fF;
 - each block's shortest bench at five crossings of process, supply, temperature and passives
   (crossings.md, `make crossings`);
 - the codes bench with the column's rail RC against ideal rails (column-rail-drop.md);
@@ -198,6 +210,11 @@ frame with inversion on the model (most of its time is the codes deck):
 
     make && signoff sim signoff/iseline.toml model --corner tt
 
+The drawn DAC alone: DRC, LVS, its bit weights at the three corners and its drawn width (each block's
+configuration in signoff/ runs the same way):
+
+    make && signoff run signoff/c2c_dac.toml
+
 The sequencer's logic bench and reset test (Icarus), and its OpenROAD flow (about 2 minutes on 2
 cores, into build/flow):
 
@@ -226,12 +243,12 @@ reason.
 | folder | contents |
 |---|---|
 | cells/ | the five analog blocks, one SPICE subcircuit a file |
-| layout/ | Magic Tcl scripts of the drawn pixel and column amplifier, and the picture script |
+| layout/ | Magic Tcl scripts of the drawn pixel, column amplifier, C-2C DAC and segment selector, their shared drawing procedures (draw.tcl), and the picture script |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model of the channel |
 | flow/ | the sequencer's OpenROAD flow configuration, its SDC and the scripts of the flow's last step |
 | benches/ | ngspice decks, the column, the channel top level, the bench stimulus, the crossings configuration, and the model's Icarus benches |
 | meas/ | measurements in Python, run after each deck, the command benches (model, logic, flow) and the datasheet generator |
 | tests/ | pytest tests of the measurements, the logic bench (logic_tb.sv), the planted faults' patches and the listed misses (tests/faults/) |
-| signoff/ | the locked limits, the channel's configuration, the pixel's and the column amplifier's, and the pending list |
+| signoff/ | the locked limits, the channel's configuration, those of the pixel, the column amplifier, the C-2C DAC and the segment selector, and the pending list |
 | doc/ | the datasheet (generated from doc/datasheet.md.in) and its plots (doc/datasheet/), the design review table, interfaces, design notes (doc/notes/) and layout pictures (doc/layout/) |

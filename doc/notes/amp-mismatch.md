@@ -38,6 +38,8 @@ The sensitivity run is a plain ngspice deck at slow on the schematic (build/work
 | amplifier offset sigma, now (extracted column_amp), same command with `--out build/ampmm` | 2.74 | 2.52 | 2.55 |
 | mismatch bench, 3-sigma edges, 100 samples at slow, seed 2, extracted column_amp and pixel, `signoff sim signoff/iseline.toml mismatch --corner slow --samples 100 --seed 2 -j 6 --out build/mm100` | -12.35 to +4.64 | -8.95 to +5.12 | -6.28 to +8.00 |
 | the same run, sigma of the electrode error | 2.83 | 2.34 | 2.38 |
+| mismatch bench, 3-sigma edges, 100 samples at slow, seed 13, with the selector, the DAC, column_amp and the pixel extracted from the strip's layouts, `signoff sim signoff/iseline.toml mismatch --corner slow --samples 100 --seed 13 -j 6 --out build/mm100s13` (29 min on 8 cores) | -11.25 to +4.23 | -3.96 to +9.28 | -2.89 to +10.44 |
+| the same run, sigma of the electrode error | 2.58 | 2.21 | 2.22 |
 
 The offsets of the amp bench are sense less vdac in the closed sense loop's operating point, read from
 amp_op.txt of each of the 30 sample folders. In that run, sample 3's slew transient (`tran 5n 35u`) did
