@@ -172,10 +172,19 @@ Runs made outside CI, each recorded in its note under doc/notes/ with its comman
 
 ## Drawn blocks
 
-| block | script | area | configuration |
-|---|---|---|---|
-| pixel | layout/pixel.tcl, with a 2 x 2 tile at the 20 um pitch | 400 um2 at pitch; 432.64 um2 in signoff's figure, the 20.8 um square of the cell, whose n-well ring reaches 0.4 um into each neighbour's, where the two merge | signoff/pixel.toml |
-| column_amp | layout/column_amp.tcl, input pairs common-centroid with dummies, folding sources and summing mirror interdigitated | 544.7 x 111.3 um (the bounding box of build/gds/column_amp.gds, read with KLayout), 60619 um2 (signoff's figure): 27 column pitches, not yet the 40 um strip of the array's partition (finding 21, the next issue) | signoff/column_amp.toml |
+| block | script | width x height | area | configuration |
+|---|---|---|---|---|
+| pixel | layout/pixel.tcl, with a 2 x 2 tile at the 20 um pitch | 20 x 20 um at pitch | 400 um2 at pitch; 432.64 um2 in signoff's figure, the 20.8 um square of the cell, whose n-well ring reaches 0.4 um into each neighbour's, where the two merge | signoff/pixel.toml |
+| column_amp | layout/column_amp.tcl: the groups turned with their long gates along the strip in two lanes beside a channel of metal3 tracks, input pairs common-centroid with dummies, folding sources and summing mirror interdigitated, the replica in its deep n-well, the two Miller capacitors stacked at the foot | 39.66 x 611.66 um | 24258 um2 | signoff/column_amp.toml |
+| c2c_dac | layout/c2c_dac.tcl: ten equal 22 um MIM units in one row with vss dummies at the ends, 114 trim units of 2 um below them, the plate drivers and resets at the foot | 37.2 x 376.1 um | 13991 um2 | signoff/c2c_dac.toml |
+| segment_selector | layout/segment_selector.tcl: eight switches on a five-row grid, each vhi switch its vlo twin moved one column and one row, dummies in the two spare places | 26.0 x 35.3 um | 917.8 um2 | signoff/segment_selector.toml |
+
+Widths and heights are the drawn benches' figures (meas/drawn_size.py on each block's GDS, every layer)
+and areas signoff's, in the CI run named under Results. The three strip blocks together stand 1023 um
+tall in a 40 um strip, against the plan's first estimate of 700 um for them (400, 260 and 40 um): the
+amplifier is 612 um because its long-gate groups stand one above the other in two lanes, and the DAC
+376 um because of its trim units (note on the drawn DAC's bit weights). The column amplifier was
+544.7 x 111.3 um, 27 pitches, before it was redrawn as a strip.
 
 The sequencer is not drawn by hand: the flow bench takes rtl/sequencer.sv through the kit's stock
 OpenROAD flow (flow/config.mk), and its area and cell count are in the datasheet.
@@ -186,7 +195,8 @@ n-well, and metal5 carries the electrode over a light shield: in the 2 x 2 tile 
 both metal4 and metal5 (tile_open_area, 0 um2, where 12.7 um2 stood open before the metal4 cut around
 C2's via strip was kept inside the electrode; doc/notes/pixel-light-shield.md). The column's segment, rail and row-line R
 and C follow the extracted tile. `make layout` writes the GDS into build/gds (none is committed), and
-`make pictures` renders doc/layout/pixel.png, pixel_tile.png and column_amp.png from it.
+`make pictures` renders doc/layout/pixel.png, pixel_tile.png, column_amp.png, c2c_dac.png and
+segment_selector.png from it.
 
 ## Use
 

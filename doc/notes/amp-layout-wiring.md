@@ -15,3 +15,7 @@ Each track now runs only between its outermost connections, a net that reaches b
 ## Run
 
 `make layout`, `signoff extract signoff/iseline.toml column_amp` and `signoff sim signoff/iseline.toml amp --corner slow,tt,fast -j 2` on each layout. The wiring capacitances are sums over the extracted netlist's coupling capacitors of each net. After the fix inp carries 60 fF and bu 41 fF, and the extracted amp bench reads 1.38, 1.32 and 1.28 V/us upward and 1.59, 1.50 and 1.46 V/us downward at slow, tt and fast.
+
+The slews above date from before the Miller capacitors grew to 34 um squares. On the same bench, the
+two-row layout with the 34 um capacitors reads 1.17, 1.11 and 1.08 V/us upward at slow, tt and fast
+(note on the strip's upward slew).

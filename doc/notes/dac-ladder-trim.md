@@ -33,3 +33,9 @@ In the CI run of commit cbca5fc (34 um Miller capacitors), vdac at write off was
 of its level at slow, tt and fast, and at the end of sample within 9.43, 11.78 and 14.51 mV; the worst electrode
 error was 5.18, 7.36 and 9.36 mV, so the stretch row is met at fast with 0.64 mV to spare, and the DAC's share is
 the first place to look for more.
+
+## Replaced by the drawn ladder
+
+The odd unit sizes above are gone. The drawn DAC has equal 22 um units and adds 2 um trim units beside
+its bit plates instead, trimmed from its own extraction and the extracted amplifier's mean input load
+(note on the drawn DAC's bit weights).
