@@ -4,7 +4,7 @@ Supplies: vdda = {vdd} (4.5 to 5.5 V), vddp = vdda (pixels and row drivers), vdd
 Every MOS is sky130_fd_pr__nfet_g5v0d10v5 / pfet_g5v0d10v5 (L >= 0.5, W >= 0.42), every capacitor sky130_fd_pr__cap_mim_m3_1
 (2 fF/um2, each side grows 0.15 um; top plate c0 first, bottom plate c1). Junctions on every MOS: ad = as = 0.29*W, pd = ps = 2*(W+0.29).
 No m= and no mult>1 on anything: repeat instances, or scale w and junction areas.
-Estimated wire loads are plain C (and R) named cw_* / rw_* inside the cell.
+Estimated wire loads are plain C (and R) named cw_* / rw_* inside a cell that is not drawn; a drawn cell has none, and its extraction carries its wiring.
 
 Port orders (exact):
   segment_selector  vref0 vref1 vref2 vref3 vref4 sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b vlo vhi vdda vss
