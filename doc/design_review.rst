@@ -285,31 +285,37 @@ names the part of the work that will bring the cover.
      - loop bench (amp_loop_phase_margin, preset_loop_phase_margin) and column_cap rows on the new
        netlist; row pixel_stray_nets (at most 0 nets without a pin) in the drawn bench.
 
-Status of the covers in the CI run of commit 9cba0ae (started 2026-12-23 23:42 UTC, `bash .ci/run` on a
-clean clone, exit 0), with column_amp and the pixel extracted from their layouts: SIGNOFF PASS for the
-column amplifier's and the pixel's configurations, SIGNOFF OPEN for the channel's, whose one failing row
-stands in signoff/pending. Run there and met at every corner that their rows name: the codes bench
-(findings 2, 4, 11, 16, 19, with channel_power by the partition for 24 and error_with_hold_mv for 13),
-the mismatch bench with 30 fixed seeds at slow (3, 15), the column_cap rows (5, 18, and the write-sense
-coupling of the minor row), the droop bench (9), the loop bench with preset_loop_phase_margin (10, 20,
-and the minor row), the settle bench (1), the array_transfer bench (23, 26), the flow bench with
-flow_power_committed (24), and the logic bench around the channel model, 13830 checks with no failure
-and no unknown output after reset (6, 7, 11, 12, 14). The powerup bench (8) met powerup_phase_overlap,
-powerup_phases_off, powerup_peak_vdda, powerup_peak_vddl and powerup_first_code; powerup_peak_vddp was
-not met (389, 445 and 481.2 uA at slow, tt and fast against 350 uA), because its 1 us window holds the
-transfer that the array's sink bias now makes work, and it stands in signoff/pending after three
-recorded attempts (note on the power-up peak at transfer). The phases stay off with enable low, which is
-the failing case of finding 8, and the row_phases_ungated fault is caught. The planted faults
-transfer_pmos_gate_xf, row_phases_ungated, write_pmos_on_read_line, inversion_out_of_step and
-sink_boost_switch_phase were caught. In the pixel's configuration DRC, LVS, the pixel_switch_error row
-(16), the drawn bench's tile_open_area and pixel_stray_nets rows (22 and the minor row) and the planted
-faults follower_well_tap_vss (17), shield_cut_past_electrode (22) and stray_line_beside_nsink passed; in
-the column amplifier's, DRC, LVS and amp_loop_phase_margin passed. Not run in CI, because no row of the
-channel uses them: the dac bench (2) and the shifters bench (7, 8). Both were run again at slow, tt and
-fast with `signoff sim` on the circuits of this run: the dac bench's largest level error 1.19, 0.63 and
-2.53 mV and smallest step 100.1, 99.94 and 99.56 mV; the shifters bench with state_errors and
-sink_errors 0 at each (note on the array transfer, where its transfer-line figures are). Their crossings
-were run on earlier commits (note on the crossings). Run outside CI and recorded in their notes: the
-second mismatch draw of 100 samples (15), on an earlier commit, the crossings (7), the rail comparison
-(4) and the boost sizes of the power-up peak (8, 26). Open: 21, 25 and 27 to 30, each named above with
-the part of the work that will cover it, and the power-up peak on vddp of finding 8's row.
+Status of the covers in the CI run of commit 6ce1da5 (started 2026-12-24 03:56 UTC, `bash .ci/run` on a
+clean clone, exit 0), with the segment selector, the C-2C DAC, column_amp and the pixel extracted from
+their layouts: SIGNOFF PASS for the column amplifier's, the selector's and the pixel's configurations,
+SIGNOFF OPEN for the channel's and the DAC's, whose failing rows stand in signoff/pending. Run there and
+met at every corner that their rows name: the codes bench (findings 2, 4, 11, 16, 19, with
+channel_power by the partition for 24 and error_with_hold_mv for 13), the mismatch bench with 30 fixed
+seeds at slow (3, 15), the column_cap rows (5, 18, and the write-sense coupling of the minor row), the
+droop bench (9), the loop bench with preset_loop_phase_margin (10, 20, and the minor row), the settle
+bench (1), the array_transfer bench (23, 26), the flow bench with flow_power_committed (24), the logic
+bench around the channel model, 13830 checks with no failure and no unknown output after reset (6, 7,
+11, 12, 14), and the drawn benches' width rows of the three strip blocks, 39.66, 37.2 and 26.0 um (21).
+The powerup bench (8) met powerup_phase_overlap, powerup_phases_off, powerup_peak_vdda, powerup_peak_vddl
+and powerup_first_code; powerup_peak_vddp was not met (389, 445 and 481.2 uA at slow, tt and fast against
+350 uA), because its 1 us window holds the transfer that the array's sink bias now makes work, and it
+stands in signoff/pending after three recorded attempts (note on the power-up peak at transfer). The
+DAC's dac_bit_weights (25) was met at tt (0.065 %) and not at slow and fast (0.667 and 0.800 % against
+0.2 %), because the load that does not scale with the MIM units moves the gain across the cap corners;
+it stands in signoff/pending after three recorded trims (note on the drawn DAC's bit weights). The
+phases stay off with enable low, which is the failing case of finding 8, and the row_phases_ungated
+fault is caught. The planted faults transfer_pmos_gate_xf, row_phases_ungated, write_pmos_on_read_line,
+inversion_out_of_step and sink_boost_switch_phase were caught. In the pixel's configuration DRC, LVS,
+the pixel_switch_error row (16), the drawn bench's tile_open_area and pixel_stray_nets rows (22 and the
+minor row) and the planted faults follower_well_tap_vss (17), shield_cut_past_electrode (22) and
+stray_line_beside_nsink passed; in the column amplifier's, DRC, LVS, amp_loop_phase_margin and
+amp_strip_width passed; in the selector's, DRC, LVS, selector_settling and selector_strip_width passed;
+in the DAC's, DRC, LVS and dac_strip_width passed. Not run in CI, because no row of the channel uses
+them: the dac bench (2), the dac_weights_amp bench (25) and the shifters bench (7, 8); the
+dac_weights_amp bench was run at slow, tt and fast on the circuits of this run (note on the drawn DAC's
+bit weights), and the dac and shifters benches were last run on earlier commits (note on the array
+transfer, note on the crossings). Run outside CI and recorded in their notes: the second mismatch draw
+of 100 samples at slow with seed 13 on the circuits of this run (15), the crossings (7), the rail
+comparison (4) and the boost sizes of the power-up peak (8, 26). Open: 27 to 30, each named above with
+the part of the work that will cover it, the power-up peak on vddp of finding 8's row and the DAC's
+weights at slow and fast of finding 25's row.

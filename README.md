@@ -36,60 +36,63 @@ kit's device generators, and every row that simulates them runs on their extract
 
 ## Results
 
-Every figure below is from one run: `bash .ci/run` on a clean clone of commit 9cba0ae, started
-2026-12-23 23:42 UTC, with an empty HOME, on 8 cores (signoff 1.6c, ngspice 45, Icarus Verilog 13.0,
-OpenROAD 26Q2), exit 0. The same command on clean clones of 585bba0 and of 0bfdbe0, whose circuits and
-benches hold the same values (0bfdbe0 only names the column's ground share as one parameter), printed
-the same values.csv in every configuration. On 0bfdbe0, started 2026-12-24 00:53 UTC, `time bash
-.ci/run` gave real 22 min 48 s, user 120 min 44 s and sys 1 min 18 s: 122 minutes of user plus sys (the
-run of 9cba0ae, the same work, 29 min 47 s, 153 min 22 s and 1 min 34 s), within the 180 that keep a
-2-core machine inside CI's 120 minutes (note on CI time; no 2-core run was made). Its verdicts: SIGNOFF
-PASS for signoff/column_amp.toml and signoff/pixel.toml, and SIGNOFF OPEN for signoff/iseline.toml,
-which is not signed off: 30 of its 31 rows met, and powerup_peak_vddp, a row of the project's own,
-stands in signoff/pending with its best figure after three recorded attempts (below). Every row of the
-specification is met at every corner that it names. The datasheet, [doc/datasheet.md](doc/datasheet.md),
-was made from that run by `make datasheet` and gives every row at every corner, the supply currents, the
-model's fitted parameters and the plots.
+Every figure below is from one run: `bash .ci/run` on a clean clone of commit 6ce1da5, started
+2026-12-24 03:56 UTC, with an empty HOME, on 8 cores (signoff 1.6c, ngspice 45, Icarus Verilog 13.0,
+OpenROAD 26Q2), exit 0. `time bash .ci/run` gave real 27 min 36 s, user 142 min 54 s and sys 1 min 35 s:
+144.5 minutes of user plus sys, within the 180 that keep a 2-core machine inside CI's 120 minutes (note
+on CI time; no 2-core run was made). The commits after 6ce1da5 change only documents. Its verdicts:
+SIGNOFF PASS for signoff/column_amp.toml, signoff/pixel.toml and signoff/segment_selector.toml, and
+SIGNOFF OPEN, which is not signed off, for signoff/iseline.toml (30 of its 31 rows met) and
+signoff/c2c_dac.toml (dac_bit_weights met at tt only). Each open row, powerup_peak_vddp and
+dac_bit_weights, is a row of the project's own and stands in signoff/pending with its best figure after
+three recorded attempts (below). Every row of the specification is met at every corner that it names.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), was made from that run by `make datasheet` and gives
+every row at every corner, the supply currents, the model's fitted parameters and the plots.
 
 | row | limit | netlist | slow (4.5 V, 0 C) | tt (5.0 V, 27 C) | fast (5.5 V, 70 C) |
 |---|---|---|---|---|---|
-| function_typical: sixteen codes, worst electrode error | at most 20 mV | extracted | | 7.31 mV | |
-| electrode_error: every code after transfer | at most 20 mV | extracted | 5.23 mV | 7.31 mV | 9.17 mV |
-| function_corners: smallest step between levels | at least 0 | extracted | 99.51 mV | 99.29 mV | 98.75 mV |
-| electrode_error_mismatch_low: 3-sigma edges, 30 samples | within 30 mV | extracted | -11.98 to +3.83 mV | | |
-| electrode_error_mismatch_middle | within 30 mV | extracted | -8.03 to +4.51 mV | | |
-| electrode_error_mismatch_high | within 30 mV | extracted | -5.25 to +7.35 mV | | |
-| readback_settling: sense line 5 us into program | at most 10 mV | extracted | 1.631 mV | 0.383 mV | 0.178 mV |
-| loop_phase_margin: least of three codes | at least 55 deg | extracted | 82.76 deg | 77.58 deg | 70.66 deg |
+| function_typical: sixteen codes, worst electrode error | at most 20 mV | extracted | | 5.03 mV | |
+| electrode_error: every code after transfer | at most 20 mV | extracted | 5.84 mV | 5.03 mV | 7.85 mV |
+| function_corners: smallest step between levels | at least 0 | extracted | 100.2 mV | 99.62 mV | 98.89 mV |
+| electrode_error_mismatch_low: 3-sigma edges, 30 samples | within 30 mV | extracted | -12.96 to +6.60 mV | | |
+| electrode_error_mismatch_middle | within 30 mV | extracted | -6.24 to +12.01 mV | | |
+| electrode_error_mismatch_high | within 30 mV | extracted | -5.28 to +13.26 mV | | |
+| readback_settling: sense line 5 us into program | at most 10 mV | extracted | 1.552 mV | 0.353 mV | 0.138 mV |
+| loop_phase_margin: least of three codes | at least 55 deg | extracted | 82.79 deg | 77.56 deg | 70.58 deg |
 | droop: C2 over 5.6 ms at 70 C | at most 20 mV | extracted | 4.48 mV | 4.99 mV | 5.57 mV |
-| channel_power: by the array's partition, pixels excluded | at most 100 uW | extracted | | 65.46 uW | |
-| model_agreement: model against transistors, worst of 17 frames | at most 5 mV | model | | 1.867 mV | |
+| channel_power: by the array's partition, pixels excluded | at most 100 uW | extracted | | 65.52 uW | |
+| model_agreement: model against transistors, worst of 17 frames | at most 5 mV | model | | 1.787 mV | |
 | logic_bench: failures in 13830 checks | 0 | logic | | 0 | |
 | logic_reset: outputs unknown after reset | 0 | logic | | 0 | |
 | flow_violations: routing DRC, antenna, unrouted, slew, cap, fanout | 0 | flow | | 0 | |
 | flow_slack: worst setup and hold at both corners, 5 % derate | at least 0 | flow | | 0.1556 ns | |
-| electrode_error_stretch (a stretch goal) | at most 10 mV | extracted | 5.23 mV | 7.31 mV | 9.17 mV |
-| follower_current_stretch (a stretch goal) | at most 0.5 uA | extracted | 0.430 uA | 0.439 uA | 0.452 uA |
+| electrode_error_stretch (a stretch goal) | at most 10 mV | extracted | 5.84 mV | 5.03 mV | 7.85 mV |
+| follower_current_stretch (a stretch goal) | at most 0.5 uA | extracted | 0.438 uA | 0.442 uA | 0.454 uA |
 | column_write_cap, column_sense_cap (project rows) | within 5 % | extracted | | 1.024, 0.996 | |
 | column_row_cap, column_global_cap (project rows) | within 5 % | extracted | | 1.015, 0.981 | |
-| preset_loop_phase_margin (project row) | at least 55 deg | extracted | 91.98 deg | 88.59 deg | 83.75 deg |
-| electrode_error_with_hold (project row) | at most 20 mV | extracted | 6.17 mV | 8.24 mV | 10.49 mV |
+| preset_loop_phase_margin (project row) | at least 55 deg | extracted | 92.14 deg | 88.77 deg | 83.92 deg |
+| electrode_error_with_hold (project row) | at most 20 mV | extracted | 6.78 mV | 5.96 mV | 9.17 mV |
 | powerup_phase_overlap, powerup_phases_off (project rows) | 0 ns | extracted | 0, 0 ns | 0, 0 ns | 0, 0 ns |
-| powerup_peak_vdda, vddl (project rows) | 100, 1 uA | extracted | 20.4, 0.12 uA | 32.5, 0.15 uA | 66.1, 0.23 uA |
+| powerup_peak_vdda, vddl (project rows) | 100, 1 uA | extracted | 20.2, 0.12 uA | 44.7, 0.15 uA | 65.9, 0.21 uA |
 | powerup_peak_vddp (project row): **not met, pending** | at most 350 uA | extracted | 389 uA | 445 uA | 481.2 uA |
-| powerup_first_code (project row) | at most 20 mV | extracted | 3.42 mV | 4.28 mV | 4.71 mV |
+| powerup_first_code (project row) | at most 20 mV | extracted | 4.21 mV | 3.71 mV | 4.15 mV |
 | flow_power_committed: flow's power against the committed figure (project row) | at most 5 % | flow | | 0 % | |
-| array_electrode_error: after a full-swing flat-field transfer each way (project row) | at most 20 mV | extracted | 5.35 mV | 6.33 mV | 7.03 mV |
-| array_vddp_headroom: lowest vddp on the column above C1's highest level (project row) | at least 0.5 V | extracted | 0.561 V | 1.211 V | 1.894 V |
-| array_nsink_settling: nsink from its program value 3 us after sinks on (project row) | at most 4 mV | extracted | 1.705 mV | 1.908 mV | 2.152 mV |
+| array_electrode_error: after a full-swing flat-field transfer each way (project row) | at most 20 mV | extracted | 4.72 mV | 5.77 mV | 6.47 mV |
+| array_vddp_headroom: lowest vddp on the column above C1's highest level (project row) | at least 0.5 V | extracted | 0.558 V | 1.209 V | 1.893 V |
+| array_nsink_settling: nsink from its program value 3 us after sinks on (project row) | at most 4 mV | extracted | 1.708 mV | 1.910 mV | 2.153 mV |
+| amp_loop_phase_margin (column amplifier's row) | at least 55 deg | layout | 85.17 deg | 80.02 deg | 72.82 deg |
+| amp_strip_width: drawn width of the amplifier (its row) | at most 40 um | layout | | 39.66 um | |
+| dac_bit_weights (DAC's row): **met at tt only, pending** | at most 0.2 % | layout | 0.667 % | 0.065 % | 0.800 % |
+| dac_strip_width (DAC's row) | at most 40 um | layout | | 37.2 um | |
+| selector_settling: vlo and vhi 1 us after a select change (selector's row) | at most 1 mV | layout | 0.0002 mV | 0.0002 mV | 0.0002 mV |
+| selector_strip_width (selector's row) | at most 40 um | layout | | 26.0 um | |
 | pixel_switch_error: write and transfer steps (pixel's row) | at most 5 mV | layout | 1.63 mV | 2.049 mV | 2.834 mV |
 | tile_open_area: light-shield openings in the 2 x 2 tile (pixel's row) | at most 0 um2 | layout | | 0 um2 | |
 | pixel_stray_nets: drawn nets without a pin (pixel's row) | at most 0 | layout | | 0 | |
-| amp_loop_phase_margin (column amplifier's row) | at least 55 deg | layout | 85.15 deg | 80.04 deg | 72.92 deg |
 
-Netlists: "extracted" is the channel with column_amp and the pixel as `signoff extract` reads them from
-their drawn layouts and the segment selector, the C-2C DAC and the bias and level-shift block as
-schematics; "layout" is the block alone, extracted, in its own configuration, or for tile_open_area and
+Netlists: "extracted" is the channel with the segment selector, the C-2C DAC, column_amp and the pixel
+as `signoff extract` reads them from their drawn layouts and the bias and level-shift block as a
+schematic; "layout" is the block alone, extracted, in its own configuration, or for tile_open_area and
 pixel_stray_nets its drawn GDS and netlist; "model" is the channel model in Icarus, with its parameters
 fitted in the same run; "logic" is the sequencer's RTL in Icarus; "flow" is the sequencer through the
 kit's stock OpenROAD flow (sky130hd), timed at ss_100C_1v60 and ff_n40C_1v95.
@@ -116,27 +119,27 @@ fast. Trims with 4 um units and centred between slow and fast did no better
 **Channel power** is the specification's row as the array's partition reads it (doc/notes/channel-power.md):
 the strip's own power, a 320th of the shared blocks, and the column's share of the row drivers, with
 vddp's current outside the pixels counted and the sequencer's share from the flow's report_power at
-tt_025C_1v80 (144.5 uW for the whole sequencer). In the same run at tt: 65.46 uW, of which the strip
-61.94, the shared blocks 1.315, the row drivers 1.712 and the sequencer 0.4846 uW. The same channel
-alone, every shared block and its row-driver slice counted whole, is 299.6 uW: the strip 61.94, the
-shared blocks 81.56, the row slice 11.61 and the sequencer 144.5 uW.
+tt_025C_1v80 (144.5 uW for the whole sequencer). In the same run at tt: 65.52 uW, of which the strip
+62.00, the shared blocks 1.328, the row drivers 1.712 and the sequencer 0.4845 uW. The same channel
+alone, every shared block and its row-driver slice counted whole, is 299.7 uW: the strip 62.00, the
+shared blocks 81.57, the row slice 11.61 and the sequencer 144.5 uW.
 
 **The array at transfer** (benches/array_transfer.sp, doc/notes/array-transfer.md): the channel with its
 vddp and vss currents scaled by 320 through a common impedance of 0.8 ohm and 0.3 nH on each rail
 (package and bus), beside the column's own rail RC; the load pixels holding the inverted field of a flat
 image, so that every electrode swings 1.9 V at each transfer both ways; and the sink-bias generator
 driving the rest of the array's nsink, 239 x 319 sinks along a 4.8 mm feed, as well as the column's. In
-the same run nsink at xf off stood 1.543, 1.687 and 1.895 mV from its program value at slow, tt and fast,
+the same run nsink at xf off stood 1.544, 1.688 and 1.895 mV from its program value at slow, tt and fast,
 where the earlier 4 uA generator stood 973.8 mV at tt. The transfer drivers are slowed for the
 array's inrush: in the shifters bench (run outside CI at the three corners, note on the array transfer)
 xf, the NMOS halves, rises 10 to 90 % within 0.37 to 0.45 us, inside the 0.5 us that the transfer's 15 us
 allows its edge, but xf_b, the PMOS halves, is down only 1.3 to 1.6 us after the input, beyond it.
 
 The model bench's own figures in the same run, all from the model at tt with its parameters fitted
-there: a worst codes error of 5.45 mV against the transistors' 7.31 mV, and over the 240-row frame with
-inversion, with the C1 hold and C2 droop of 70 C, a worst electrode error of 7.18 mV and a largest dc
+there: a worst codes error of 4.17 mV against the transistors' 5.03 mV, and over the 240-row frame with
+inversion, with the C1 hold and C2 droop of 70 C, a worst electrode error of 5.81 mV and a largest dc
 drive of the liquid crystal (the mean of electrode minus VCOM over the two sub-frames, for one code) of
-3.43 mV.
+4.88 mV.
 
 Planted faults, each a patch under tests/faults/ that signoff applies to a copy of the project:
 transfer_pmos_gate_xf (droop), row_phases_ungated (powerup_phases_off), write_pmos_on_read_line
@@ -150,9 +153,9 @@ cancels the slip and no row catches it (doc/notes/model-planted-fault.md).
 Figures that the codes bench prints without a limit of their own, in the same run, are in the
 datasheet's supply table (vdda, vddl and vddp at every corner). signoff's own lines and values.csv
 label the channel's figures "schematic" or "configured"; the netlists folder of the run
-(build/signoff/iseline/netlists) holds the column_amp and pixel netlists that the runs used, each headed
-"extracted by Magic". Not run in CI, because no row of the channel uses them: the pixel_steps, dac, amp
-and shifters benches (pixel_steps runs in the pixel's configuration; the model bench runs amp.sp and its
+(build/signoff/iseline/netlists) holds the segment_selector, c2c_dac, column_amp and pixel netlists that
+the runs used, each headed "extracted by Magic". Not run in CI, because no row of the channel uses them:
+the pixel_steps, dac, dac_weights_amp, amp and shifters benches (pixel_steps runs in the pixel's configuration; the model bench runs amp.sp and its
 own DAC and pixel decks).
 
 Runs made outside CI, each recorded in its note under doc/notes/ with its command:
@@ -205,13 +208,13 @@ electrode between the extremes both ways, with their table:
 
     make && signoff sim signoff/iseline.toml codes --corner tt
 
-It takes 8 to 9 minutes on one core with the extracted column_amp (the codes deck 8 min 56 s at tt in
+It takes 8 to 9 minutes on one core with the extracted blocks (the codes deck 7 min 55 s at tt in
 the CI run above, beside the other decks), the C1 hold of the droop deck at 70 C included (error_with_hold_mv), and leaves the table of
 frames, with each frame's electrode, VCOM and vdac at the end of sample and at write off, in
 `build/signoff/iseline.sim.codes/spec/codes/tt/codes/codes.txt`.
 
 The channel as one of the array's 320 at transfer, a flat field swinging every electrode both ways, with
-nsink, vddp and the electrode error (3 min 27 s at tt in the CI run above):
+nsink, vddp and the electrode error (2 min 51 s at tt in the CI run above):
 
     make && signoff sim signoff/iseline.toml array_transfer --corner tt
 

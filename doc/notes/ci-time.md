@@ -75,9 +75,15 @@ settle's error_mv from 0.2258 to 0.383 and powerup's first_code_error_mv from 4.
 | 9cba0ae | 29 min 47 s | 153 min 22 s | 1 min 34 s | 154 min 56 s | column_amp PASS, iseline OPEN (powerup_peak_vddp pending), pixel PASS |
 | 585bba0 (9cba0ae with documents only) | 27 min 20 s | 147 min 54 s | 1 min 27 s | 149 min 21 s | the same, every row's figure in values.csv identical to 9cba0ae's |
 | 0bfdbe0 (the column's ground share as one parameter, the shifters measurement's helper) | 22 min 48 s | 120 min 44 s | 1 min 18 s | 122 min 2 s | the same, values.csv of every configuration identical to 585bba0's |
+| 6ce1da5 (the strip's blocks drawn, the DAC's and the selector's configurations added) | 27 min 36 s | 142 min 54 s | 1 min 35 s | 144 min 29 s | column_amp, pixel and segment_selector PASS, iseline OPEN (powerup_peak_vddp pending), c2c_dac OPEN (dac_bit_weights pending) |
 
 The runs of 9cba0ae, 585bba0 and 0bfdbe0 did the same work and differ in CPU time by up to a fifth; the
 machine's load beside them was not recorded, so that spread has no measured cause here. The run of 9cba0ae is within the 180 minutes of user plus sys that keep a 2-core machine inside CI's
 120 minutes, and at the 30-minute aim on 8 cores. No run was made on 2 cores. In that run the codes
 deck took 7.8 to 8.9 minutes a corner (its wall time beside the other decks), the array_transfer deck
 2.9 to 3.5 minutes, and the faults check 523 s.
+
+In the run of 6ce1da5 the checks of the two new configurations, as signoff timed them, took 4 s (DAC)
+and 2 s (selector) for their spec checks, and seconds each for DRC, LVS and extraction. The codes deck
+took 7 min 55 s at tt with the extracted DAC and selector, and the channel's faults check 432 s (523 s in
+the run of 9cba0ae).
