@@ -1,6 +1,6 @@
 import numpy as np
 
-from meas.data import read_columns, read_numeric, read_table, report, run_dir
+from meas.data import read_columns, read_numeric, read_table, report, run_dir, worst_signed
 
 LEVELS = (0.95, 1.9, 2.85)
 IBN_UA = 1.0
@@ -85,13 +85,6 @@ def mean_between(time, values, start, end):
     if start < time[0] or end > time[-1] or np.count_nonzero(window) < 2:
         raise ValueError("window lies outside the record")
     return float(np.mean(np.asarray(values, dtype=float)[window]))
-
-
-def worst_signed(values):
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise ValueError("no finite values")
-    return float(values[np.argmax(np.abs(values))])
 
 
 def check_levels(measured):

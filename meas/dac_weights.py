@@ -1,6 +1,6 @@
 import numpy as np
 
-from meas.data import read_table, report, run_dir
+from meas.data import read_table, report, run_dir, worst_signed
 
 SEGMENTS = 4
 IDEAL = np.array([1 / 8, 1 / 4, 1 / 2])
@@ -31,10 +31,9 @@ def dac_weight_figures(table):
     errors, reset_offset = weight_errors(table)
     figures = {"weight_error_max_pct": float(np.max(np.abs(errors)))}
     for index, name in enumerate(("b0", "b1", "b2")):
-        column = errors[:, index]
-        figures[f"{name}_error_pct"] = float(column[np.argmax(np.abs(column))])
-        figures[f"{name}_error_mean_pct"] = float(np.mean(column))
-    figures["reset_offset_max_mv"] = float(reset_offset[np.argmax(np.abs(reset_offset))])
+        figures[f"{name}_error_pct"] = worst_signed(errors[:, index])
+        figures[f"{name}_error_mean_pct"] = float(np.mean(errors[:, index]))
+    figures["reset_offset_max_mv"] = worst_signed(reset_offset)
     return figures
 
 

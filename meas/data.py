@@ -63,6 +63,14 @@ def sample(time, values, at):
     return np.interp(at, time, values)
 
 
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values")
+    return float(values[np.argmax(np.abs(values))])
+
+
 def report(name, value, digits=4):
     if value is None or not np.isfinite(value):
         raise ValueError(f"{name} has no finite value")

@@ -1,6 +1,6 @@
 import numpy as np
 
-from meas.data import read_table, report, run_dir
+from meas.data import read_table, report, run_dir, worst_signed
 
 SEGMENTS = 4
 SETTLED_COLUMNS = ["time", "segment", "error_lo", "error_hi"]
@@ -16,10 +16,6 @@ def segments(table):
     return chosen.astype(int)
 
 
-def signed_worst(values):
-    return float(values[int(np.argmax(np.abs(values)))])
-
-
 def settled_figures(table):
     """Errors of vlo and vhi against their references in mV, over a walk up and down the segments."""
     steps = np.diff(segments(table))
@@ -30,8 +26,8 @@ def settled_figures(table):
     error_lo = table["error_lo"] * 1e3
     error_hi = table["error_hi"] * 1e3
     return {"settled_error_mv": float(np.max(np.abs(np.concatenate([error_lo, error_hi])))),
-            "settled_error_lo_mv": signed_worst(error_lo),
-            "settled_error_hi_mv": signed_worst(error_hi)}
+            "settled_error_lo_mv": worst_signed(error_lo),
+            "settled_error_hi_mv": worst_signed(error_hi)}
 
 
 def step_figures(table):
@@ -44,10 +40,10 @@ def step_figures(table):
     order = np.argsort(chosen)
     charge_lo, charge_hi = charge_lo[order], charge_hi[order]
     # vlo of segment m+1 and vhi of segment m pass the same reference through twin switches
-    return {"step_lo_fc": signed_worst(charge_lo),
-            "step_hi_fc": signed_worst(charge_hi),
-            "step_difference_fc": signed_worst(charge_lo - charge_hi),
-            "step_twin_difference_fc": signed_worst(charge_lo[1:] - charge_hi[:-1])}
+    return {"step_lo_fc": worst_signed(charge_lo),
+            "step_hi_fc": worst_signed(charge_hi),
+            "step_difference_fc": worst_signed(charge_lo - charge_hi),
+            "step_twin_difference_fc": worst_signed(charge_lo[1:] - charge_hi[:-1])}
 
 
 def main():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.amp import edge_slew, gain_db, loop_figures, mean_between, read_complex, worst_signed
+from meas.amp import edge_slew, gain_db, loop_figures, mean_between, read_complex
 
 
 def two_pole_loop(freq, dc_gain, dominant_hz, second_hz):
@@ -80,14 +80,6 @@ def test_mean_between():
     with pytest.raises(ValueError):
         mean_between(time, current, 9e-6, 2e-5)
 
-
-def test_worst_signed_both_orders():
-    assert worst_signed([0.5, -2.0, 1.0]) == -2.0
-    assert worst_signed([-2.0, 0.5, 3.0]) == 3.0
-    with pytest.raises(ValueError):
-        worst_signed([])
-    with pytest.raises(ValueError):
-        worst_signed([1.0, np.nan])
 
 
 def test_read_complex(tmp_path):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas.data import read_columns, read_table, sample
+from meas.data import read_columns, read_table, sample, worst_signed
 
 
 def test_read_table(tmp_path):
@@ -38,3 +38,12 @@ def test_sample_inside_only():
     assert sample(time, time * 2, 1.5)[0] == pytest.approx(3.0)
     with pytest.raises(ValueError):
         sample(time, time, 2.5)
+
+
+def test_worst_signed_both_orders():
+    assert worst_signed([0.5, -2.0, 1.0]) == -2.0
+    assert worst_signed([-2.0, 0.5, 3.0]) == 3.0
+    with pytest.raises(ValueError):
+        worst_signed([])
+    with pytest.raises(ValueError):
+        worst_signed([1.0, np.nan])
