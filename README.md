@@ -36,11 +36,13 @@ kit's device generators, and every row that simulates them runs on their extract
 
 ## Results
 
-Every figure below is from one run: `bash .ci/run` on a clean clone of commit 6ce1da5, started
-2026-12-24 03:56 UTC, with an empty HOME, on 8 cores (signoff 1.6c, ngspice 45, Icarus Verilog 13.0,
-OpenROAD 26Q2), exit 0. `time bash .ci/run` gave real 27 min 36 s, user 142 min 54 s and sys 1 min 35 s:
-144.5 minutes of user plus sys, within the 180 that keep a 2-core machine inside CI's 120 minutes (note
-on CI time; no 2-core run was made). The commits after 6ce1da5 change only documents. Its verdicts:
+Every figure below is from one run: `bash .ci/run` on a clean clone of commit 290280b, started
+2026-12-24 04:35 UTC, with an empty HOME, on 8 cores (signoff 1.6c, ngspice 45, Icarus Verilog 13.0,
+OpenROAD 26Q2), exit 0. `time bash .ci/run` gave real 28 min 29 s, user 144 min 7 s and sys 1 min 34 s:
+145.7 minutes of user plus sys, within the 180 that keep a 2-core machine inside CI's 120 minutes (note
+on CI time; no 2-core run was made). The run of 6ce1da5, before the measurements shared one worst-value
+helper and the DAC's weight decks one stimulus file, printed the same figures in every row. The commits
+after 290280b change only documents. Its verdicts:
 SIGNOFF PASS for signoff/column_amp.toml, signoff/pixel.toml and signoff/segment_selector.toml, and
 SIGNOFF OPEN, which is not signed off, for signoff/iseline.toml (30 of its 31 rows met) and
 signoff/c2c_dac.toml (dac_bit_weights met at tt only). Each open row, powerup_peak_vddp and
@@ -208,13 +210,13 @@ electrode between the extremes both ways, with their table:
 
     make && signoff sim signoff/iseline.toml codes --corner tt
 
-It takes 8 to 9 minutes on one core with the extracted blocks (the codes deck 7 min 55 s at tt in
+It takes 8 to 9 minutes on one core with the extracted blocks (the codes deck 7 min 32 s at tt in
 the CI run above, beside the other decks), the C1 hold of the droop deck at 70 C included (error_with_hold_mv), and leaves the table of
 frames, with each frame's electrode, VCOM and vdac at the end of sample and at write off, in
 `build/signoff/iseline.sim.codes/spec/codes/tt/codes/codes.txt`.
 
 The channel as one of the array's 320 at transfer, a flat field swinging every electrode both ways, with
-nsink, vddp and the electrode error (2 min 51 s at tt in the CI run above):
+nsink, vddp and the electrode error (3 min 23 s at tt in the CI run above):
 
     make && signoff sim signoff/iseline.toml array_transfer --corner tt
 

@@ -76,6 +76,7 @@ settle's error_mv from 0.2258 to 0.383 and powerup's first_code_error_mv from 4.
 | 585bba0 (9cba0ae with documents only) | 27 min 20 s | 147 min 54 s | 1 min 27 s | 149 min 21 s | the same, every row's figure in values.csv identical to 9cba0ae's |
 | 0bfdbe0 (the column's ground share as one parameter, the shifters measurement's helper) | 22 min 48 s | 120 min 44 s | 1 min 18 s | 122 min 2 s | the same, values.csv of every configuration identical to 585bba0's |
 | 6ce1da5 (the strip's blocks drawn, the DAC's and the selector's configurations added) | 27 min 36 s | 142 min 54 s | 1 min 35 s | 144 min 29 s | column_amp, pixel and segment_selector PASS, iseline OPEN (powerup_peak_vddp pending), c2c_dac OPEN (dac_bit_weights pending) |
+| 290280b (6ce1da5 with the measurements' worst-value helper shared and the DAC's weight decks on one stimulus file) | 28 min 29 s | 144 min 7 s | 1 min 34 s | 145 min 41 s | the same, every row's figure the same as 6ce1da5's |
 
 The runs of 9cba0ae, 585bba0 and 0bfdbe0 did the same work and differ in CPU time by up to a fifth; the
 machine's load beside them was not recorded, so that spread has no measured cause here. The run of 9cba0ae is within the 180 minutes of user plus sys that keep a 2-core machine inside CI's
