@@ -210,7 +210,7 @@ electrode between the extremes both ways, with their table:
 
     make && signoff sim signoff/iseline.toml codes --corner tt
 
-It takes 8 to 9 minutes on one core with the extracted blocks (the codes deck 7 min 32 s at tt in
+It takes 7 to 9 minutes on one core with the extracted blocks (the codes deck 7 min 32 s at tt in
 the CI run above, beside the other decks), the C1 hold of the droop deck at 70 C included (error_with_hold_mv), and leaves the table of
 frames, with each frame's electrode, VCOM and vdac at the end of sample and at write off, in
 `build/signoff/iseline.sim.codes/spec/codes/tt/codes/codes.txt`.
