@@ -9,6 +9,9 @@ module sequencer #(
     input  logic       vsync,
     input  logic [3:0] code,
     input  logic [3:0] vbp,
+    input  logic       mode,
+    input  logic [1:0] colour,
+    input  logic [7:0] light_delay,
     output logic       sel0,
     output logic       sel1,
     output logic       sel2,
@@ -24,7 +27,13 @@ module sequencer #(
     output logic       rd,
     output logic       xf,
     output logic       sink,
-    output logic       pol
+    output logic       pol,
+    output logic       set_red,
+    output logic       set_green,
+    output logic       set_blue,
+    output logic       light_red,
+    output logic       light_green,
+    output logic       light_blue
 );
 
   // line phases, pclk counts after the registered hsync rise
@@ -42,6 +51,7 @@ module sequencer #(
   localparam int READ_OFF = 288;
 
   // transfer phases, pclk counts after vsync is taken
+  localparam int SET_ON = 4;
   localparam int XF_SINK_ON = 8;
   localparam int XF_ON = 16;
   localparam int POL_TOGGLE = 32;
@@ -76,12 +86,27 @@ module sequencer #(
   logic [8:0] line_step, xfer_step;
   logic       line_accept, line_cut;
 
+  // colour state: the write set selects the references, the display lights show what was written
+  logic [1:0] colour_sampled;
+  logic       mode_held;
+  logic [2:0] write_set, next_set, display_lights;
+  logic       armed, frame_complete, lit_next, light_waiting;
+  logic [7:0] light_lines;
+
   assign line_busy = line_count < 9'(READ_OFF);
   assign line_step = line_count + 9'd1;
   assign xfer_step = xfer_count + 9'd1;
   assign line_accept = hsync_rise & ~vsync_rise & ~frame_hold & (blank_left == 4'd0)
                      & (active_lines < 9'(LINES));
   assign line_cut = line_accept & line_busy & (line_count < 9'(WRITE_OFF - 1));
+
+  // colour 3 is reserved and takes the red set
+  always_comb begin
+    if (!mode) next_set = 3'b001;
+    else if (colour_sampled == 2'd1) next_set = 3'b010;
+    else if (colour_sampled == 2'd2) next_set = 3'b100;
+    else next_set = 3'b001;
+  end
 
   always_ff @(posedge pclk or negedge rst_n) begin
     if (!rst_n) begin
@@ -98,6 +123,17 @@ module sequencer #(
       {sel3, sel2, sel1, sel0} <= '0;
       {b2, b1, b0} <= '0;
       {rst, fb_rep, fb_sen, pre, wr, rd, xf, sink, pol} <= '0;
+      colour_sampled <= '0;
+      mode_held <= 1'b0;
+      write_set <= '0;
+      display_lights <= '0;
+      armed <= 1'b0;
+      frame_complete <= 1'b0;
+      lit_next <= 1'b0;
+      light_waiting <= 1'b0;
+      light_lines <= '0;
+      {set_blue, set_green, set_red} <= '0;
+      {light_blue, light_green, light_red} <= '0;
     end else begin
 
       // vsync opens the blanking, later hsync rises count down vbp
@@ -106,6 +142,8 @@ module sequencer #(
         vsync_pending <= 1'b1;
         blank_left <= vbp;
         active_lines <= '0;
+        colour_sampled <= colour;
+        frame_complete <= active_lines == 9'(LINES);
       end else if (hsync_rise && !vsync_rise && blank_left != 4'd0) begin
         blank_left <= blank_left - 4'd1;
       end
@@ -161,14 +199,26 @@ module sequencer #(
         endcase
       end
 
-      // global transfer, deferred to read off when vsync falls in a line
+      // global transfer, deferred to read off when vsync falls in a line. The frame just written
+      // goes to the electrodes under the light of its own set, and the next set is switched here
+      // with every set off for SET_ON counts, never at the raw vsync, which may fall inside a line.
+      // A mode change, or a frame not written whole since reset, leaves the lights off.
       if (vsync_pending && !line_busy && !line_pending) begin
         vsync_pending <= 1'b0;
         xfer_busy <= 1'b1;
         xfer_count <= '0;
+        mode_held <= mode;
+        write_set <= next_set;
+        display_lights <= mode_held ? write_set : 3'b111;
+        lit_next <= armed & frame_complete & (mode == mode_held);
+        armed <= 1'b1;
+        light_waiting <= 1'b0;
+        {light_blue, light_green, light_red} <= '0;
+        if ({set_blue, set_green, set_red} != next_set) {set_blue, set_green, set_red} <= '0;
       end else if (xfer_busy) begin
         xfer_count <= xfer_step;
         case (int'(xfer_step))
+          SET_ON: {set_blue, set_green, set_red} <= write_set;
           XF_SINK_ON: sink <= 1'b1;
           XF_ON: xf <= 1'b1;
           POL_TOGGLE: pol <= ~pol;
@@ -177,9 +227,21 @@ module sequencer #(
             sink <= 1'b0;
             xfer_busy <= 1'b0;
             frame_hold <= 1'b0;
+            light_waiting <= lit_next;
+            light_lines <= '0;
           end
           default: ;
         endcase
+      end
+
+      // light of the shown colour, a programmed number of lines after the transfer
+      if (light_waiting) begin
+        if (light_lines == light_delay) begin
+          light_waiting <= 1'b0;
+          {light_blue, light_green, light_red} <= display_lights;
+        end else if (hsync_rise) begin
+          light_lines <= light_lines + 8'd1;
+        end
       end
     end
   end

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
 module sequencer_cosim (
-    input  logic [11:0] in,
-    output logic [15:0] out
+    input  logic [22:0] in,
+    output logic [21:0] out
 );
 
   sequencer core (
@@ -12,6 +12,9 @@ module sequencer_cosim (
       .rst_n(in[3]),
       .code(in[7:4]),
       .vbp(in[11:8]),
+      .mode(in[12]),
+      .colour(in[14:13]),
+      .light_delay(in[22:15]),
       .sel0(out[0]),
       .sel1(out[1]),
       .sel2(out[2]),
@@ -27,7 +30,13 @@ module sequencer_cosim (
       .rd(out[12]),
       .xf(out[13]),
       .sink(out[14]),
-      .pol(out[15])
+      .pol(out[15]),
+      .set_red(out[16]),
+      .set_green(out[17]),
+      .set_blue(out[18]),
+      .light_red(out[19]),
+      .light_green(out[20]),
+      .light_blue(out[21])
   );
 
 endmodule

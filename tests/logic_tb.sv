@@ -17,6 +17,10 @@ module logic_tb;
   logic vsync = 1'b0;
   logic [3:0] code = '0;
   logic [3:0] vbp = 4'd9;
+  logic mode = 1'b0;
+  logic [1:0] colour = '0;
+  logic [7:0] light_delay = '0;
+  logic set_red, set_green, set_blue, light_red, light_green, light_blue;
 
   logic sel0, sel1, sel2, sel3, b0, b1, b2, rst, fb_rep, fb_sen, pre, wr, rd, xf, sink, pol;
   logic [15:0] out;
@@ -371,6 +375,10 @@ module logic_reset_tb;
   logic vsync = 1'b0;
   logic [3:0] code = 4'd6;
   logic [3:0] vbp = 4'd1;
+  logic mode = 1'b0;
+  logic [1:0] colour = '0;
+  logic [7:0] light_delay = '0;
+  logic set_red, set_green, set_blue, light_red, light_green, light_blue;
 
   logic sel0, sel1, sel2, sel3, b0, b1, b2, rst, fb_rep, fb_sen, pre, wr, rd, xf, sink, pol;
   logic [15:0] out;
