@@ -30,22 +30,27 @@ cother_rail vddp vss {other_rail_c}
 fother_vddp vddp vss v.xchan.vprobe_column 319
 fother_vdda vdda_board vss vi_vdda 319
 
-* reference bus: one channel's share of a 320-column bus, its wire capacitance to the chip's vss
-vr0 r0 0 0.9
-vr1 r1 0 1.3
-vr2 r2 0 1.9
-vr3 r3 0 2.5
-vr4 r4 0 2.9
-rb0 r0 vref0 10k
-rb1 r1 vref1 10k
-rb2 r2 vref2 10k
-rb3 r3 vref3 10k
-rb4 r4 vref4 10k
-cb0 vref0 vss 2p
-cb1 vref1 vss 2p
-cb2 vref2 vss 2p
-cb3 vref3 vss 2p
-cb4 vref4 vss 2p
+* the three reference sets through the multiplexer onto the channel's share of the bus, its wire
+* capacitance to the chip's vss
+vred0 red0 0 0.9
+vred1 red1 0 1.3
+vred2 red2 0 1.9
+vred3 red3 0 2.5
+vred4 red4 0 2.9
+vgreen0 green0 0 1.1
+vgreen1 green1 0 1.45
+vgreen2 green2 0 1.9
+vgreen3 green3 0 2.35
+vgreen4 green4 0 2.7
+vblue0 blue0 0 1.3
+vblue1 blue1 0 1.6
+vblue2 blue2 0 1.9
+vblue3 blue3 0 2.2
+vblue4 blue4 0 2.5
+vdda_mux vdda_mux 0 {vdd}
+vddl_mux vddl_mux 0 {vddl}
+xreferences red0 red1 red2 red3 red4 green0 green1 green2 green3 green4 blue0 blue1 blue2 blue3 blue4
++ set_red set_green set_blue enable_mux vref0 vref1 vref2 vref3 vref4 vdda_mux vddl_mux vss reference_share
 
 * bias reference, 1 uA into the channel
 ibias vdda ibias 1u
@@ -55,6 +60,7 @@ cbias ibias vss 1p
 venable enable_s 0 pwl(0 0 0.5u 0 {0.5u+20n} {vdd})
 renable enable_s enable 1k
 cenable enable 0 50f
+renable_mux enable_s enable_mux 1k
 
 * pixel clock, 16 MHz, a logic-level source into the sequencer
 aclock 0 pclk pixel_clock
@@ -86,6 +92,11 @@ ccode2 code2 0 20f
 ccode3 code3 0 20f
 
 * one-line frames: no blanking hsync to skip
+* monochrome, the red set
+vmode mode 0 0
+vcolour colour0 0 0
+vcolour1 colour1 0 0
+
 vvbp vbp 0 0
 rvbp vbp vbp0 1k
 rvbp1 vbp vbp1 1k
@@ -101,7 +112,7 @@ cvcom vcom 0 200p
 clc electrode vcom 10f
 
 xchan vref0 vref1 vref2 vref3 vref4 ibias enable pclk hsync vsync rst_n code0 code1 code2 code3
-+ vbp0 vbp1 vbp2 vbp3 electrode pol vdda vddp vddl vss channel field=1
++ vbp0 vbp1 vbp2 vbp3 mode colour0 colour1 electrode pol set_red set_green set_blue vdda vddp vddl vss channel field=1
 
 * the rest of the array's nsink: 239 rows of 319 pixels, in four groups along the 4.8 mm feed from the
 * generator (metal2 2 um wide, 300 ohm and 1 pF). Each group has its rows' pass and off switches, their

@@ -3,6 +3,14 @@ iseline-column, seventeen one-line frames through every level
 .param t0=20u frame=44.8u tr=2n
 .include benches/stimulus.spice
 
+* monochrome, the red set. The red set is the specification's and reaches furthest: the green and blue
+* levels lie between its ends, each within 56 mV of one of its sixteen, on segments no wider than its
+* own, so its codes bound the error of the DAC's weights and of the loop over the range. The colour
+* bench writes both ends of every set through the whole channel.
+vmode mode_s 0 0
+vcolour0 colour0_s 0 0
+vcolour1 colour1_s 0 0
+
 * the codes write the electrode levels 0 15 0 14 1 13 2 12 3 11 4 10 5 9 6 8 7, each judged against
 * the VCOM that follows its transfer: every level once after a full-swing first pair, and every transfer
 * moves the electrode across most of the range, so an error that follows the previous level shows.

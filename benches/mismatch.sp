@@ -3,6 +3,11 @@ iseline-column, lowest, middle and highest levels under mismatch
 .param t0=20u frame=44.8u tr=2n
 .include benches/stimulus.spice
 
+* monochrome, the red set
+vmode mode_s 0 0
+vcolour0 colour0_s 0 0
+vcolour1 colour1_s 0 0
+
 * codes 15, 8 and 0; frame 1 is latched while pol is low and inverted, so the written levels are
 * 2.85, 1.85 and 0.95 V, the highest, a middle and the lowest, each judged against its VCOM
 vcode0 code0_s 0 pwl(0 {vddl} {t0+frame-5u} {vddl} {t0+frame-5u+tr} 0)

@@ -16,23 +16,27 @@ vddp vddp 0 pwl(0 0 {part_a+1u} 0 {part_a+1u+ramp} {vdd} {part_a+128u} {vdd} {pa
 vddl vddl 0 pwl(0 0 {part_a+26u} 0 {part_a+26u+ramp} {vddl} {part_a+128u} {vddl} {part_a+128u+fall} 0
 + {part_b+1u} 0 {part_b+1u+ramp} {vddl})
 
-* the reference bus, the bias reference and the vcom driver come up with vdda, as they would from
-* circuits on the same rail
-bref0 r0 0 v = 0.9 * v(vdda) / {vdd}
-bref1 r1 0 v = 1.3 * v(vdda) / {vdd}
-bref2 r2 0 v = 1.9 * v(vdda) / {vdd}
-bref3 r3 0 v = 2.5 * v(vdda) / {vdd}
-bref4 r4 0 v = 2.9 * v(vdda) / {vdd}
-rb0 r0 vref0 10k
-rb1 r1 vref1 10k
-rb2 r2 vref2 10k
-rb3 r3 vref3 10k
-rb4 r4 vref4 10k
-cb0 vref0 0 2p
-cb1 vref1 0 2p
-cb2 vref2 0 2p
-cb3 vref3 0 2p
-cb4 vref4 0 2p
+* the reference sets, the bias reference and the vcom driver come up with vdda, as they would from
+* circuits on the same rail. The multiplexer's supplies follow vdda and vddl outside their probes.
+bred0 red0 0 v = 0.9 * v(vdda) / {vdd}
+bred1 red1 0 v = 1.3 * v(vdda) / {vdd}
+bred2 red2 0 v = 1.9 * v(vdda) / {vdd}
+bred3 red3 0 v = 2.5 * v(vdda) / {vdd}
+bred4 red4 0 v = 2.9 * v(vdda) / {vdd}
+bgreen0 green0 0 v = 1.1 * v(vdda) / {vdd}
+bgreen1 green1 0 v = 1.45 * v(vdda) / {vdd}
+bgreen2 green2 0 v = 1.9 * v(vdda) / {vdd}
+bgreen3 green3 0 v = 2.35 * v(vdda) / {vdd}
+bgreen4 green4 0 v = 2.7 * v(vdda) / {vdd}
+bblue0 blue0 0 v = 1.3 * v(vdda) / {vdd}
+bblue1 blue1 0 v = 1.6 * v(vdda) / {vdd}
+bblue2 blue2 0 v = 1.9 * v(vdda) / {vdd}
+bblue3 blue3 0 v = 2.2 * v(vdda) / {vdd}
+bblue4 blue4 0 v = 2.5 * v(vdda) / {vdd}
+emux_vdda vdda_mux 0 vdda 0 1
+emux_vddl vddl_mux 0 vddl 0 1
+xreferences red0 red1 red2 red3 red4 green0 green1 green2 green3 green4 blue0 blue1 blue2 blue3 blue4
++ set_red set_green set_blue enable_mux vref0 vref1 vref2 vref3 vref4 vdda_mux vddl_mux 0 reference_share
 
 bbias vdda ibias i = 1u * max(v(vdda), 0) / {vdd}
 cbias ibias 0 1p
@@ -47,6 +51,7 @@ venable enable_s 0 pwl(0 0 {part_a+71u} 0 {part_a+71u+tedge} {vdd} {part_a+126u}
 + {part_b+71u} 0 {part_b+71u+tedge} {vdd})
 renable enable_s enable 1k
 cenable enable 0 50f
+renable_mux enable_s enable_mux 1k
 
 * logic inputs
 * d_cosim drives the kit buffers' inputs at the fixed vddl parameter, but the buffers sit on the ramping
@@ -80,6 +85,11 @@ ccode1 code1 0 20f
 ccode2 code2 0 20f
 ccode3 code3 0 20f
 
+* monochrome, the red set
+vmode mode 0 0
+vcolour colour0 0 0
+vcolour1 colour1 0 0
+
 vvbp vbp 0 0
 rvbp vbp vbp0 1k
 rvbp1 vbp vbp1 1k
@@ -106,7 +116,7 @@ cpush_xf xchan.xbias.q_xf vdda 2f
 cpush_sink xchan.xbias.q_sink vdda 2f
 
 xchan vref0 vref1 vref2 vref3 vref4 ibias enable pclk hsync vsync rst_n code0 code1 code2 code3
-+ vbp0 vbp1 vbp2 vbp3 electrode pol vdda vddp vddl 0 channel
++ vbp0 vbp1 vbp2 vbp3 mode colour0 colour1 electrode pol set_red set_green set_blue vdda vddp vddl 0 channel
 
 * the xspice bridges of the sequencer cut trtol to 1 for the whole circuit; 2 keeps every electrode
 * figure within 0.03 mV of the 10 ns, trtol 1 run at tt and takes a fifth fewer steps

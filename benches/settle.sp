@@ -3,6 +3,11 @@ iseline-column, full-scale steps of the column loop
 .param t0=20u frame=44.8u tr=2n
 .include benches/stimulus.spice
 
+* monochrome, the red set
+vmode mode_s 0 0
+vcolour0 colour0_s 0 0
+vcolour1 colour1_s 0 0
+
 * code 0 in every frame: frames latched while pol is high write the lowest level, 0.95 V, and the
 * inverted frames between them the highest, 2.85 V, so the second and third programs are the
 * full-scale step up and the full-scale step down

@@ -1,26 +1,32 @@
 * bench side of the channel: supplies, reference bus, bias, clocks, vcom driver and liquid crystal
-* needs .params t0 (first hsync, after the first transfer ends near 19 us), frame and tr
+* needs .params t0 (first hsync, after the first transfer ends near 19 us), frame and tr, and sources
+* on mode_s, colour0_s and colour1_s
 
 vdda vdda 0 {vdd}
 vddp vddp 0 {vdd}
 vddl vddl 0 {vddl}
 
-* reference bus: one channel's share of a 320-column bus
-vr0 r0 0 0.9
-vr1 r1 0 1.3
-vr2 r2 0 1.9
-vr3 r3 0 2.5
-vr4 r4 0 2.9
-rb0 r0 vref0 10k
-rb1 r1 vref1 10k
-rb2 r2 vref2 10k
-rb3 r3 vref3 10k
-rb4 r4 vref4 10k
-cb0 vref0 0 2p
-cb1 vref1 0 2p
-cb2 vref2 0 2p
-cb3 vref3 0 2p
-cb4 vref4 0 2p
+* the three reference sets, red (the specification's) then green and blue, each with
+* vref[k] + vref[4-k] = 3.8 V, through the multiplexer onto the channel's share of the bus
+vred0 red0 0 0.9
+vred1 red1 0 1.3
+vred2 red2 0 1.9
+vred3 red3 0 2.5
+vred4 red4 0 2.9
+vgreen0 green0 0 1.1
+vgreen1 green1 0 1.45
+vgreen2 green2 0 1.9
+vgreen3 green3 0 2.35
+vgreen4 green4 0 2.7
+vblue0 blue0 0 1.3
+vblue1 blue1 0 1.6
+vblue2 blue2 0 1.9
+vblue3 blue3 0 2.2
+vblue4 blue4 0 2.5
+vdda_mux vdda_mux 0 {vdd}
+vddl_mux vddl_mux 0 {vddl}
+xreferences red0 red1 red2 red3 red4 green0 green1 green2 green3 green4 blue0 blue1 blue2 blue3 blue4
++ set_red set_green set_blue enable_mux vref0 vref1 vref2 vref3 vref4 vdda_mux vddl_mux 0 reference_share
 
 * bias reference, 1 uA into the channel, drawn from vdda through a probe
 vprobe_reference vdda vdda_reference 0
@@ -31,6 +37,7 @@ cbias ibias 0 1p
 venable enable_s 0 pwl(0 0 0.5u 0 {0.5u+20n} {vdd})
 renable enable_s enable 1k
 cenable enable 0 50f
+renable_mux enable_s enable_mux 1k
 
 * pixel clock, 16 MHz, a logic-level source into the sequencer
 aclock 0 pclk pixel_clock
@@ -45,6 +52,9 @@ vvsync0 vsync_first 0 pwl(0 0 1.5u 0 {1.5u+tr} {vddl} 2.5u {vddl} {2.5u+tr} 0)
 rrstn rst_n_s rst_n 1k
 rhsync hsync_s hsync 1k
 rvsync vsync_s vsync 1k
+rmode mode_s mode 1k
+rcolour0 colour0_s colour0 1k
+rcolour1 colour1_s colour1 1k
 rcode0 code0_s code0 1k
 rcode1 code1_s code1 1k
 rcode2 code2_s code2 1k
@@ -52,6 +62,9 @@ rcode3 code3_s code3 1k
 crstn rst_n 0 20f
 chsync hsync 0 20f
 cvsync vsync 0 20f
+cmode mode 0 20f
+ccolour0 colour0 0 20f
+ccolour1 colour1 0 20f
 ccode0 code0 0 20f
 ccode1 code1 0 20f
 ccode2 code2 0 20f
@@ -73,4 +86,4 @@ cvcom vcom 0 200p
 clc electrode vcom 10f
 
 xchan vref0 vref1 vref2 vref3 vref4 ibias enable pclk hsync vsync rst_n code0 code1 code2 code3
-+ vbp0 vbp1 vbp2 vbp3 electrode pol vdda vddp vddl 0 channel
++ vbp0 vbp1 vbp2 vbp3 mode colour0 colour1 electrode pol set_red set_green set_blue vdda vddp vddl 0 channel

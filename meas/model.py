@@ -10,7 +10,7 @@ from meas.codes import CODE_ORDER, frame_errors
 from meas.data import read_columns, read_table, report
 from meas.droop import DROOP_SPAN, SETTLE, crossings
 from meas.droop import load as load_droop
-from meas.levels import VREF, electrode_target, level
+from meas.levels import COLOURS, SETS, VCOM_HIGH, VCOM_LOW, VREF, electrode_target, level
 from meas.logic import run
 from meas.spice_run import (compose, require, run_measure, run_ngspice, set_temperature,
                             signoff_env)
@@ -26,6 +26,7 @@ OLD_HELD_S = 9.9e-6
 PROGRAMMED_S = 13.9e-6
 WRITTEN_S = 14.4e-6
 TRANSFERRED_S = 23.5e-6
+COLOUR_COLUMNS = ["frame", "row", "code", "colour", "lit", "vcom", "electrode_start", "electrode_end"]
 PIXEL_COLUMNS = ("wr", "xf") + tuple(f"{node}_{pixel}" for pixel in ("lh", "hl", "ml", "mh")
                                      for node in ("c1", "fs", "electrode"))
 
@@ -188,6 +189,46 @@ def frame_figures(table):
     return figures
 
 
+def colour_figures(table):
+    """The liquid crystal's dc drive for each colour and code over the six field-sequential sub-frames.
+
+    Each colour is shown in two sub-frames of opposite polarity; its drive in each is electrode minus
+    VCOM, averaged over the sub-frame's start and end and over the rows that carry the code, and the
+    dc drive is the mean of the two.
+    """
+    codes = table["code"].astype(int)
+    frames = table["frame"].astype(int)
+    colours = table["colour"].astype(int)
+    if set(frames) != set(range(6)):
+        raise ValueError("the colour table needs six sub-frames")
+    drive = 0.5 * (table["electrode_start"] + table["electrode_end"]) - table["vcom"]
+    dc, error, figures = {}, [], {}
+    for index, name in enumerate(COLOURS):
+        shown = sorted(set(frames[colours == index]))
+        if len(shown) != 2:
+            raise ValueError(f"{name} is shown in sub-frames {shown}, expected two")
+        worst = []
+        for code in range(16):
+            drives = []
+            for frame in shown:
+                chosen = (frames == frame) & (codes == code)
+                if not np.any(chosen):
+                    raise ValueError(f"sub-frame {frame} holds no row of code {code}")
+                drives.append(float(np.mean(drive[chosen])))
+            if drives[0] * drives[1] >= 0:
+                raise ValueError(f"{name} code {code}: the drive keeps its sign between its sub-frames")
+            worst.append(0.5 * (drives[0] + drives[1]))
+            ideal = level(code, SETS[name]) - VCOM_LOW
+            error.extend(abs(value) - ideal for value in drives)
+        dc[name] = np.array(worst) * 1e3
+        figures[f"colour_drive_dc_{name}_mv"] = float(dc[name][np.argmax(np.abs(dc[name]))])
+    figures["colour_drive_dc_max_mv"] = float(max(np.max(np.abs(values)) for values in dc.values()))
+    figures["colour_drive_error_max_mv"] = float(1e3 * np.max(np.abs(error)))
+    lit = {int(frame): int(table["lit"][frames == frame][0]) for frame in set(frames)}
+    figures["colour_lit_mismatch"] = float(sum(lit[frame] != frame % 3 for frame in lit))
+    return figures
+
+
 def agreement(model_errors, transistor_errors):
     model_errors = np.asarray(model_errors, dtype=float)
     transistor_errors = np.asarray(transistor_errors, dtype=float)
@@ -223,7 +264,8 @@ def main():
         channel.result()
 
     # parameters
-    parameters = {f"vref{index}": value for index, value in enumerate(VREF)}
+    parameters = {f"{name}_vref{index}": value for name in COLOURS for index, value in enumerate(SETS[name])}
+    parameters.update(vcom_low=VCOM_LOW, vcom_high=VCOM_HIGH)
     dac_fit, dac_residual = fit_dac(dac["code"], dac["vdac"])
     parameters.update(dac_fit)
     parameters.update(fit_amp(dac["vdac"], dac["sense"], loop_dc_gain_db(folder / "amp")))
@@ -241,6 +283,9 @@ def main():
     model_errors = frame_errors(model_table)
     frame = read_table(folder / "model_frame.txt",
                        ["frame", "row", "code", "vcom", "electrode_start", "electrode_end"])
+    run_icarus(folder, "model_colour_tb", BENCHES / "model_colour_tb.sv",
+               [f"+model_parameters={parameter_file}", "+table=model_colour.txt"])
+    colour = read_table(folder / "model_colour.txt", COLOUR_COLUMNS)
 
     # the same frames on transistors
     transistor = run_measure("meas.codes", folder / "codes")
@@ -250,6 +295,8 @@ def main():
     report("model_codes_error_max_mv", float(np.max(np.abs(model_errors))))
     report("transistor_codes_error_max_mv", float(np.max(np.abs(transistor_errors))))
     for name, value in frame_figures(frame).items():
+        report(name, value)
+    for name, value in colour_figures(colour).items():
         report(name, value)
     report("model_dac_fit_residual_mv", dac_residual)
     for name, value in parameters.items():

@@ -1,6 +1,6 @@
 import pytest
 
-from meas.levels import all_levels, electrode_target, level
+from meas.levels import SETS, all_levels, electrode_target, level, mirrored
 
 
 def test_level_ends_and_mirror():
@@ -30,3 +30,20 @@ def test_code_out_of_range(bad):
 def test_vcom_between_rails():
     with pytest.raises(ValueError):
         electrode_target(3, 1.9)
+
+
+def test_sets_mirror_and_nest():
+    for name, vref in SETS.items():
+        assert mirrored(vref), name
+        for code in range(16):
+            assert level(code, vref) + level(15 - code, vref) == pytest.approx(3.8)
+    ends = sorted(vref[0] for vref in SETS.values())
+    assert min(b - a for a, b in zip(ends, ends[1:])) >= 0.2 - 1e-9
+    # the red set reaches furthest, so its levels bound the others'
+    assert all(SETS["red"][0] <= vref[0] and vref[4] <= SETS["red"][4] for vref in SETS.values())
+
+
+def test_target_of_a_set():
+    green = SETS["green"]
+    assert electrode_target(0, 0.9, green) == pytest.approx(1.1 + 0.35 / 8)
+    assert electrode_target(0, 2.9, green) == pytest.approx(3.8 - 1.1 - 0.35 / 8)
