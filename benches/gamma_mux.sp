@@ -1,0 +1,243 @@
+gamma set multiplexer on the array's reference bus, with its on-resistance, six set changes and leakage with enable low
+
+vdda vdda 0 {vdd}
+vddl vddl 0 {vddl}
+
+* reference sets
+* red is the specification's set. In each set vref[k] + vref[4-k] = 3.8 V, so that inversion by code
+* gives every colour the same drive in both polarities.
+vred0 red0 0 0.9
+vred1 red1 0 1.3
+vred2 red2 0 1.9
+vred3 red3 0 2.5
+vred4 red4 0 2.9
+vgreen0 green0 0 1.1
+vgreen1 green1 0 1.45
+vgreen2 green2 0 1.9
+vgreen3 green3 0 2.35
+vgreen4 green4 0 2.7
+vblue0 blue0 0 1.3
+vblue1 blue1 0 1.6
+vblue2 blue2 0 1.9
+vblue3 blue3 0 2.2
+vblue4 blue4 0 2.5
+
+* sequencer's selects at vddl, 1 ns edges
+* red from reset, then red to green, green to blue, blue to red, and back red to blue, blue to green and
+* green to red. At each change the old set falls and the new one rises 250 ns later, four pclk counts.
+.param tr=1n gap=250n first=0.5u
+.param t1=2.5u t2=5u t3=7.5u t4=10u t5=12.5u t6=15u
+vset_red set_red 0 pwl(0 0 {first} 0 {first+tr} {vddl} {t1} {vddl} {t1+tr} 0 {t3+gap} 0 {t3+gap+tr} {vddl}
++ {t4} {vddl} {t4+tr} 0 {t6+gap} 0 {t6+gap+tr} {vddl})
+vset_green set_green 0 pwl(0 0 {t1+gap} 0 {t1+gap+tr} {vddl} {t2} {vddl} {t2+tr} 0 {t5+gap} 0 {t5+gap+tr} {vddl}
++ {t6} {vddl} {t6+tr} 0)
+vset_blue set_blue 0 pwl(0 0 {t2+gap} 0 {t2+gap+tr} {vddl} {t3} {vddl} {t3+tr} 0 {t4+gap} 0 {t4+gap+tr} {vddl}
++ {t5} {vddl} {t5+tr} 0)
+venable enable 0 {vdd}
+
+xmux red0 red1 red2 red3 red4 green0 green1 green2 green3 green4 blue0 blue1 blue2 blue3 blue4
++ set_red set_green set_blue enable vref0 vref1 vref2 vref3 vref4 vdda vddl 0 gamma_mux
+
+* array's reference bus
+* each line is 31 ohm and 640 pF to the far end, the 320 columns' segment selectors included, in four
+* sections
+rbus0a vref0 bus0a 7.75
+cbus0a bus0a 0 160p
+rbus0b bus0a bus0b 7.75
+cbus0b bus0b 0 160p
+rbus0c bus0b bus0c 7.75
+cbus0c bus0c 0 160p
+rbus0d bus0c far0 7.75
+cbus0d far0 0 160p
+rbus1a vref1 bus1a 7.75
+cbus1a bus1a 0 160p
+rbus1b bus1a bus1b 7.75
+cbus1b bus1b 0 160p
+rbus1c bus1b bus1c 7.75
+cbus1c bus1c 0 160p
+rbus1d bus1c far1 7.75
+cbus1d far1 0 160p
+rbus2a vref2 bus2a 7.75
+cbus2a bus2a 0 160p
+rbus2b bus2a bus2b 7.75
+cbus2b bus2b 0 160p
+rbus2c bus2b bus2c 7.75
+cbus2c bus2c 0 160p
+rbus2d bus2c far2 7.75
+cbus2d far2 0 160p
+rbus3a vref3 bus3a 7.75
+cbus3a bus3a 0 160p
+rbus3b bus3a bus3b 7.75
+cbus3b bus3b 0 160p
+rbus3c bus3b bus3c 7.75
+cbus3c bus3c 0 160p
+rbus3d bus3c far3 7.75
+cbus3d far3 0 160p
+rbus4a vref4 bus4a 7.75
+cbus4a bus4a 0 160p
+rbus4b bus4a bus4b 7.75
+cbus4b bus4b 0 160p
+rbus4c bus4b bus4c 7.75
+cbus4c bus4c 0 160p
+rbus4d bus4c far4 7.75
+cbus4d far4 0 160p
+
+* enable low
+* four copies with enable at vss and their sources through ammeters, one for each set selected alone
+* and one with all three high, as the latches might come up. The largest current in any source bounds
+* what one set passes into another, since it also holds the junction leakage of that source's switches.
+voff_red_red0 red0 off_red_red0 0
+voff_red_red1 red1 off_red_red1 0
+voff_red_red2 red2 off_red_red2 0
+voff_red_red3 red3 off_red_red3 0
+voff_red_red4 red4 off_red_red4 0
+voff_red_green0 green0 off_red_green0 0
+voff_red_green1 green1 off_red_green1 0
+voff_red_green2 green2 off_red_green2 0
+voff_red_green3 green3 off_red_green3 0
+voff_red_green4 green4 off_red_green4 0
+voff_red_blue0 blue0 off_red_blue0 0
+voff_red_blue1 blue1 off_red_blue1 0
+voff_red_blue2 blue2 off_red_blue2 0
+voff_red_blue3 blue3 off_red_blue3 0
+voff_red_blue4 blue4 off_red_blue4 0
+xoff_red off_red_red0 off_red_red1 off_red_red2 off_red_red3 off_red_red4 off_red_green0 off_red_green1 off_red_green2 off_red_green3 off_red_green4 off_red_blue0 off_red_blue1 off_red_blue2 off_red_blue3 off_red_blue4
++ vddl 0 0 0 off_red_vref0 off_red_vref1 off_red_vref2 off_red_vref3 off_red_vref4 vdda vddl 0 gamma_mux
+voff_green_red0 red0 off_green_red0 0
+voff_green_red1 red1 off_green_red1 0
+voff_green_red2 red2 off_green_red2 0
+voff_green_red3 red3 off_green_red3 0
+voff_green_red4 red4 off_green_red4 0
+voff_green_green0 green0 off_green_green0 0
+voff_green_green1 green1 off_green_green1 0
+voff_green_green2 green2 off_green_green2 0
+voff_green_green3 green3 off_green_green3 0
+voff_green_green4 green4 off_green_green4 0
+voff_green_blue0 blue0 off_green_blue0 0
+voff_green_blue1 blue1 off_green_blue1 0
+voff_green_blue2 blue2 off_green_blue2 0
+voff_green_blue3 blue3 off_green_blue3 0
+voff_green_blue4 blue4 off_green_blue4 0
+xoff_green off_green_red0 off_green_red1 off_green_red2 off_green_red3 off_green_red4 off_green_green0 off_green_green1 off_green_green2 off_green_green3 off_green_green4 off_green_blue0 off_green_blue1 off_green_blue2 off_green_blue3 off_green_blue4
++ 0 vddl 0 0 off_green_vref0 off_green_vref1 off_green_vref2 off_green_vref3 off_green_vref4 vdda vddl 0 gamma_mux
+voff_blue_red0 red0 off_blue_red0 0
+voff_blue_red1 red1 off_blue_red1 0
+voff_blue_red2 red2 off_blue_red2 0
+voff_blue_red3 red3 off_blue_red3 0
+voff_blue_red4 red4 off_blue_red4 0
+voff_blue_green0 green0 off_blue_green0 0
+voff_blue_green1 green1 off_blue_green1 0
+voff_blue_green2 green2 off_blue_green2 0
+voff_blue_green3 green3 off_blue_green3 0
+voff_blue_green4 green4 off_blue_green4 0
+voff_blue_blue0 blue0 off_blue_blue0 0
+voff_blue_blue1 blue1 off_blue_blue1 0
+voff_blue_blue2 blue2 off_blue_blue2 0
+voff_blue_blue3 blue3 off_blue_blue3 0
+voff_blue_blue4 blue4 off_blue_blue4 0
+xoff_blue off_blue_red0 off_blue_red1 off_blue_red2 off_blue_red3 off_blue_red4 off_blue_green0 off_blue_green1 off_blue_green2 off_blue_green3 off_blue_green4 off_blue_blue0 off_blue_blue1 off_blue_blue2 off_blue_blue3 off_blue_blue4
++ 0 0 vddl 0 off_blue_vref0 off_blue_vref1 off_blue_vref2 off_blue_vref3 off_blue_vref4 vdda vddl 0 gamma_mux
+voff_all_red0 red0 off_all_red0 0
+voff_all_red1 red1 off_all_red1 0
+voff_all_red2 red2 off_all_red2 0
+voff_all_red3 red3 off_all_red3 0
+voff_all_red4 red4 off_all_red4 0
+voff_all_green0 green0 off_all_green0 0
+voff_all_green1 green1 off_all_green1 0
+voff_all_green2 green2 off_all_green2 0
+voff_all_green3 green3 off_all_green3 0
+voff_all_green4 green4 off_all_green4 0
+voff_all_blue0 blue0 off_all_blue0 0
+voff_all_blue1 blue1 off_all_blue1 0
+voff_all_blue2 blue2 off_all_blue2 0
+voff_all_blue3 blue3 off_all_blue3 0
+voff_all_blue4 blue4 off_all_blue4 0
+xoff_all off_all_red0 off_all_red1 off_all_red2 off_all_red3 off_all_red4 off_all_green0 off_all_green1 off_all_green2 off_all_green3 off_all_green4 off_all_blue0 off_all_blue1 off_all_blue2 off_all_blue3 off_all_blue4
++ vddl vddl vddl 0 off_all_vref0 off_all_vref1 off_all_vref2 off_all_vref3 off_all_vref4 vdda vddl 0 gamma_mux
+
+* on-resistance
+* one copy for each set, held on, with its five lines on probe_line and all its sources 5 mV below. The
+* held set's sources return through ammeters.
+vprobe probe_line 0 1.9
+vdrop probe_line probe_src 5m
+vheld_red0 held_red0 probe_src 0
+vheld_red1 held_red1 probe_src 0
+vheld_red2 held_red2 probe_src 0
+vheld_red3 held_red3 probe_src 0
+vheld_red4 held_red4 probe_src 0
+vheld_green0 held_green0 probe_src 0
+vheld_green1 held_green1 probe_src 0
+vheld_green2 held_green2 probe_src 0
+vheld_green3 held_green3 probe_src 0
+vheld_green4 held_green4 probe_src 0
+vheld_blue0 held_blue0 probe_src 0
+vheld_blue1 held_blue1 probe_src 0
+vheld_blue2 held_blue2 probe_src 0
+vheld_blue3 held_blue3 probe_src 0
+vheld_blue4 held_blue4 probe_src 0
+xon_red held_red0 held_red1 held_red2 held_red3 held_red4 probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src
++ vddl 0 0 vdda probe_line probe_line probe_line probe_line probe_line vdda vddl 0 gamma_mux
+xon_green probe_src probe_src probe_src probe_src probe_src held_green0 held_green1 held_green2 held_green3 held_green4 probe_src probe_src probe_src probe_src probe_src
++ 0 vddl 0 vdda probe_line probe_line probe_line probe_line probe_line vdda vddl 0 gamma_mux
+xon_blue probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src held_blue0 held_blue1 held_blue2 held_blue3 held_blue4
++ 0 0 vddl vdda probe_line probe_line probe_line probe_line probe_line vdda vddl 0 gamma_mux
+
+.control
+set num_threads=1
+set rndseed=1
+set numdgt=9
+save set_red set_green set_blue vref0 vref1 vref2 vref3 vref4 far0 far1 far2 far3 far4
+save xmux.on_red xmux.on_red_b xmux.on_green xmux.on_green_b xmux.on_blue xmux.on_blue_b
+save red0 red1 red2 red3 red4 green0 green1 green2 green3 green4 blue0 blue1 blue2 blue3 blue4
+save voff_red_red0#branch voff_red_red1#branch voff_red_red2#branch voff_red_red3#branch voff_red_red4#branch voff_red_green0#branch voff_red_green1#branch voff_red_green2#branch voff_red_green3#branch voff_red_green4#branch voff_red_blue0#branch voff_red_blue1#branch voff_red_blue2#branch voff_red_blue3#branch voff_red_blue4#branch
+save voff_green_red0#branch voff_green_red1#branch voff_green_red2#branch voff_green_red3#branch voff_green_red4#branch voff_green_green0#branch voff_green_green1#branch voff_green_green2#branch voff_green_green3#branch voff_green_green4#branch voff_green_blue0#branch voff_green_blue1#branch voff_green_blue2#branch voff_green_blue3#branch voff_green_blue4#branch
+save voff_blue_red0#branch voff_blue_red1#branch voff_blue_red2#branch voff_blue_red3#branch voff_blue_red4#branch voff_blue_green0#branch voff_blue_green1#branch voff_blue_green2#branch voff_blue_green3#branch voff_blue_green4#branch voff_blue_blue0#branch voff_blue_blue1#branch voff_blue_blue2#branch voff_blue_blue3#branch voff_blue_blue4#branch
+save voff_all_red0#branch voff_all_red1#branch voff_all_red2#branch voff_all_red3#branch voff_all_red4#branch voff_all_green0#branch voff_all_green1#branch voff_all_green2#branch voff_all_green3#branch voff_all_green4#branch voff_all_blue0#branch voff_all_blue1#branch voff_all_blue2#branch voff_all_blue3#branch voff_all_blue4#branch
+save vdda xoff_red.q_red xoff_red.q_green xoff_red.q_blue xoff_green.q_red xoff_green.q_green xoff_green.q_blue
+save xoff_blue.q_red xoff_blue.q_green xoff_blue.q_blue xoff_all.q_red xoff_all.q_green xoff_all.q_blue
+save probe_line probe_src
+save vheld_red0#branch vheld_red1#branch vheld_red2#branch vheld_red3#branch vheld_red4#branch
+save vheld_green0#branch vheld_green1#branch vheld_green2#branch vheld_green3#branch vheld_green4#branch
+save vheld_blue0#branch vheld_blue1#branch vheld_blue2#branch vheld_blue3#branch vheld_blue4#branch
+
+* levels as the sources hold them
+op
+echo "set line level" > gamma_mux_levels.txt
+let s = 0
+foreach colour red green blue
+  foreach line 0 1 2 3 4
+    let level = v($colour$line)
+    echo "$&s $line $&level" >> gamma_mux_levels.txt
+  end
+  let s = s + 1
+end
+
+* enable low
+* every source current of each disabled copy, beside the latch states that the copy holds
+echo "red green blue set line current" > gamma_mux_leak.txt
+foreach case red green blue all
+  let red_on = v(xoff_{$case}.q_red) gt v(vdda) / 2
+  let green_on = v(xoff_{$case}.q_green) gt v(vdda) / 2
+  let blue_on = v(xoff_{$case}.q_blue) gt v(vdda) / 2
+  let s = 0
+  foreach colour red green blue
+    foreach line 0 1 2 3 4
+      let current = i(voff_{$case}_$colour$line)
+      echo "$&red_on $&green_on $&blue_on $&s $line $&current" >> gamma_mux_leak.txt
+    end
+    let s = s + 1
+  end
+end
+
+* on-resistance over the line's range, 10 mV steps
+dc vprobe 0.9 2.9 10m
+wrdata gamma_mux_on.txt v(probe_line) v(probe_src) i(vheld_red0) i(vheld_red1) i(vheld_red2) i(vheld_red3) i(vheld_red4) i(vheld_green0) i(vheld_green1) i(vheld_green2) i(vheld_green3) i(vheld_green4) i(vheld_blue0) i(vheld_blue1) i(vheld_blue2) i(vheld_blue3) i(vheld_blue4)
+
+* set changes
+* a switch counts as conducting while its nmos gate stands above the lower of its two terminals or its
+* pmos gate below the higher. That is from zero gate drive, before either half nears its threshold at any
+* corner. The measurement applies it to every switch against its line and its set's level.
+tran 1n 17u 0 10n
+wrdata gamma_mux_waves.txt v(set_red) v(set_green) v(set_blue) v(xmux.on_red) v(xmux.on_red_b) v(xmux.on_green) v(xmux.on_green_b) v(xmux.on_blue) v(xmux.on_blue_b) v(vref0) v(vref1) v(vref2) v(vref3) v(vref4) v(far0) v(far1) v(far2) v(far3) v(far4)
+.endc
+.end
