@@ -20,6 +20,15 @@ set_load 0.02 [all_outputs]
 set_input_delay -max [expr {0.5 * $period}] -clock pclk [get_ports {code[*] vbp[*]}]
 set_input_delay -min 0 -clock pclk [get_ports {code[*] vbp[*]}]
 
+# mode and colour come from the same controller on its pclk and hold for a whole sub-frame. colour
+# is taken with the vsync rise and mode at the deferred transfer start, so they get the code's budget.
+set_input_delay -max [expr {0.5 * $period}] -clock pclk [get_ports {mode colour[*]}]
+set_input_delay -min 0 -clock pclk [get_ports {mode colour[*]}]
+
+# light_delay is a static setting, and the light waits whole lines for its count, so it gets no
+# pclk budget
+set_false_path -from [get_ports {light_delay[*]}]
+
 # hsync and vsync enter synchronisers and rst_n clears or sets every register, all three
 # asynchronously, so they get a bound in place of a pclk budget. A late release of rst_n
 # costs at most one count, because only fb_rep and the first synchroniser stages leave

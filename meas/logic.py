@@ -6,9 +6,11 @@ import sys
 from pathlib import Path
 
 SOURCES = ["rtl/sequencer.sv", "model/channel.sv", "tests/logic_tb.sv"]
-TOPS = ["logic_tb", "logic_reset_tb"]
+TOPS = ["logic_tb", "logic_colour_tb", "logic_reset_tb"]
 FIGURES = ["checks", "failures", "unknown_outputs"]
 END_LINE = "logic bench ran to the end"
+# written by the colour bench into its run folder for the datasheet
+TABLES = ["colour_timing.txt"]
 
 
 class BenchError(Exception):
@@ -54,7 +56,7 @@ def run(command, folder, log_name):
     return text
 
 
-def run_bench(folder, sources=SOURCES, tops=TOPS):
+def run_bench(folder, sources=SOURCES, tops=TOPS, tables=TABLES):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     paths = [Path(source).resolve() for source in sources]
@@ -63,9 +65,16 @@ def run_bench(folder, sources=SOURCES, tops=TOPS):
         raise BenchError(f"missing source {missing[0]}")
     image = folder / "logic.vvp"
     image.unlink(missing_ok=True)
+    for name in tables:
+        (folder / name).unlink(missing_ok=True)
     tops = [argument for top in tops for argument in ("-s", top)]
     run(["iverilog", "-g2012", *tops, "-o", str(image), *map(str, paths)], folder, "compile.log")
-    return parse_log(run(["vvp", "-n", str(image)], folder, "logic.log"))
+    figures = parse_log(run(["vvp", "-n", str(image)], folder, "logic.log"))
+    for name in tables:
+        table = folder / name
+        if not table.is_file() or table.stat().st_size == 0:
+            raise BenchError(f"the bench wrote no {name}")
+    return figures
 
 
 def main(argv=None):

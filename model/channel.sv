@@ -23,14 +23,24 @@ module channel_model #(
     input logic xf,
     input logic sink,
     input logic pol,
+    input logic set_red,
+    input logic set_green,
+    input logic set_blue,
     input int   row,
     output real vdac,
     output real vcom,
     output real electrode
 );
 
-  // reference bus
-  real vref[5] = '{0.9, 1.3, 1.9, 2.5, 2.9};
+  // reference sets of the gamma set multiplexer, and the bus that the selected set drives
+  real red_vref[5] = '{0.9, 1.3, 1.9, 2.5, 2.9};
+  real green_vref[5] = '{1.1, 1.45, 1.9, 2.35, 2.7};
+  real blue_vref[5] = '{1.3, 1.6, 1.9, 2.2, 2.5};
+  real vref[5] = '{0.0, 0.0, 0.0, 0.0, 0.0};
+
+  // vcom driver levels
+  real vcom_low = 0.9;
+  real vcom_high = 2.9;
 
   // c-2c ladder, shares of vhi - vlo
   real dac_weight_msb = 0.5;
@@ -84,11 +94,23 @@ module channel_model #(
 
   // Icarus matches a case on a string against its first item alone, so names are compared one by one
   task automatic set_parameter(input string name, input real value);
-    if (name == "vref0") vref[0] = value;
-    else if (name == "vref1") vref[1] = value;
-    else if (name == "vref2") vref[2] = value;
-    else if (name == "vref3") vref[3] = value;
-    else if (name == "vref4") vref[4] = value;
+    if (name == "red_vref0") red_vref[0] = value;
+    else if (name == "red_vref1") red_vref[1] = value;
+    else if (name == "red_vref2") red_vref[2] = value;
+    else if (name == "red_vref3") red_vref[3] = value;
+    else if (name == "red_vref4") red_vref[4] = value;
+    else if (name == "green_vref0") green_vref[0] = value;
+    else if (name == "green_vref1") green_vref[1] = value;
+    else if (name == "green_vref2") green_vref[2] = value;
+    else if (name == "green_vref3") green_vref[3] = value;
+    else if (name == "green_vref4") green_vref[4] = value;
+    else if (name == "blue_vref0") blue_vref[0] = value;
+    else if (name == "blue_vref1") blue_vref[1] = value;
+    else if (name == "blue_vref2") blue_vref[2] = value;
+    else if (name == "blue_vref3") blue_vref[3] = value;
+    else if (name == "blue_vref4") blue_vref[4] = value;
+    else if (name == "vcom_low") vcom_low = value;
+    else if (name == "vcom_high") vcom_high = value;
     else if (name == "dac_weight_msb") dac_weight_msb = value;
     else if (name == "dac_weight_lsb") dac_weight_lsb = value;
     else if (name == "dac_weight_half") dac_weight_half = value;
@@ -165,9 +187,9 @@ module channel_model #(
     return 1e-9 * held_ns * between_ends(v, droop_low_mv_per_ms, droop_high_mv_per_ms);
   endfunction
 
-  // vcom driver: pol high puts the common electrode at the top reference
+  // vcom driver
   function automatic real vcom_level(input logic polarity);
-    return polarity ? vref[4] : vref[0];
+    return polarity ? vcom_high : vcom_low;
   endfunction
 
   // column state
@@ -193,6 +215,7 @@ module channel_model #(
     vdac = vref[0];
     vlo = vref[0];
     vhi = vref[0];
+    vcom = vcom_level(1'b0);
   end
 
   function automatic void flag(input string what);
@@ -200,8 +223,24 @@ module channel_model #(
     if (errors <= 20) $display("channel_model at %0.1f ns: %s", $realtime, what);
   endfunction
 
-  // segment selector
-  always @(sel0, sel1, sel2, sel3) begin
+  // gamma set multiplexer. With no set selected the bus floats on its capacitance and keeps its
+  // levels, from 0 V before the first selection. Two sets together fight through their switches and
+  // leave the bus between them.
+  event bus_moved;
+
+  always @(set_red, set_green, set_blue) begin
+    logic [2:0] sets;
+    sets = {set_blue, set_green, set_red};
+    if (^sets !== 1'bx && sets != 3'b000) begin
+      if ($countones(sets) > 1) flag($sformatf("reference sets %b selected together", sets));
+      foreach (vref[k])
+        vref[k] = (set_red * red_vref[k] + set_green * green_vref[k] + set_blue * blue_vref[k]) / $countones(sets);
+      -> bus_moved;
+    end
+  end
+
+  // segment selector, which follows the bus as well as the selects
+  always @(sel0, sel1, sel2, sel3, bus_moved) begin
     case ({sel3, sel2, sel1, sel0})
       4'b0001: begin vlo = vref[0]; vhi = vref[1]; end
       4'b0010: begin vlo = vref[1]; vhi = vref[2]; end
@@ -260,7 +299,6 @@ module channel_model #(
   end
 
   always @(pol) vcom = vcom_level(pol);
-  initial vcom = vcom_level(1'b0);
 
   function automatic real electrode_at(input int r);
     return c2[r] + droop(c2[r], $realtime - transferred_at);

@@ -84,7 +84,7 @@ module sequencer #(
   logic       vsync_pending, xfer_busy, frame_hold;
   logic [3:0] code_latched, code_next;
   logic [8:0] line_step, xfer_step;
-  logic       line_accept, line_cut;
+  logic       line_accept, line_cut, xfer_start;
 
   // colour state: the write set selects the references, the display lights show what was written
   logic [1:0] colour_sampled;
@@ -99,6 +99,7 @@ module sequencer #(
   assign line_accept = hsync_rise & ~vsync_rise & ~frame_hold & (blank_left == 4'd0)
                      & (active_lines < 9'(LINES));
   assign line_cut = line_accept & line_busy & (line_count < 9'(WRITE_OFF - 1));
+  assign xfer_start = vsync_pending & ~line_busy & ~line_pending;
 
   // colour 3 is reserved and takes the red set
   always_comb begin
@@ -203,7 +204,7 @@ module sequencer #(
       // goes to the electrodes under the light of its own set, and the next set is switched here
       // with every set off for SET_ON counts, never at the raw vsync, which may fall inside a line.
       // A mode change, or a frame not written whole since reset, leaves the lights off.
-      if (vsync_pending && !line_busy && !line_pending) begin
+      if (xfer_start) begin
         vsync_pending <= 1'b0;
         xfer_busy <= 1'b1;
         xfer_count <= '0;
@@ -234,8 +235,10 @@ module sequencer #(
         endcase
       end
 
-      // light of the shown colour, a programmed number of lines after the transfer
-      if (light_waiting) begin
+      // light of the shown colour, a programmed number of lines after the transfer. A delay that
+      // ends in the count of the next transfer start is dropped, since its frame is leaving the
+      // electrodes and its light would stay on through the next sub-frame.
+      if (light_waiting && !xfer_start) begin
         if (light_lines == light_delay) begin
           light_waiting <= 1'b0;
           {light_blue, light_green, light_red} <= display_lights;

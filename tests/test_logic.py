@@ -50,7 +50,11 @@ def test_no_checks_fails():
 
 
 BENCH = """module top;
+  int timing;
   initial begin
+    timing = $fopen("colour_timing.txt", "w");
+    $fdisplay(timing, "time_us vsync");
+    $fclose(timing);
     #10 $display("unknown_outputs = 2");
     $display("checks = 7");
     $display("failures = 4");
@@ -72,6 +76,24 @@ def test_bench_compiled_and_run(tmp_path):
     figures = run_bench(tmp_path / "run", [source], ["top"])
     assert figures == {"checks": 7, "failures": 4, "unknown_outputs": 2}
     assert (tmp_path / "run" / "logic.log").is_file()
+    assert (tmp_path / "run" / "colour_timing.txt").read_text() == "time_us vsync\n"
+
+
+def test_missing_timing_table_fails(tmp_path):
+    source = write(tmp_path, "top.sv", BENCH.replace('$fdisplay(timing, "time_us vsync");\n', ""))
+    with pytest.raises(BenchError, match="wrote no colour_timing.txt"):
+        run_bench(tmp_path / "run", [source], ["top"])
+    source = write(tmp_path, "top.sv", BENCH.replace('timing = $fopen("colour_timing.txt", "w");', "timing = 0;"))
+    with pytest.raises(BenchError, match="wrote no colour_timing.txt"):
+        run_bench(tmp_path / "run", [source], ["top"])
+
+
+def test_timing_table_of_an_earlier_run_does_not_count(tmp_path):
+    source = write(tmp_path, "top.sv", BENCH)
+    run_bench(tmp_path / "run", [source], ["top"])
+    source = write(tmp_path, "top.sv", BENCH.replace('timing = $fopen("colour_timing.txt", "w");', "timing = 0;"))
+    with pytest.raises(BenchError, match="wrote no colour_timing.txt"):
+        run_bench(tmp_path / "run", [source], ["top"])
 
 
 def test_compile_error_fails(tmp_path):
