@@ -13,7 +13,7 @@ import numpy as np
 from meas.amp import LEVELS, loop_figures, read_complex
 from meas.codes import CODE_ORDER, FRAME_COLUMNS, drawn_ua, frame_errors
 from meas.data import read_columns, read_table
-from meas.levels import VREF, all_levels, electrode_target, frame_targets
+from meas.levels import COLOURS, VREF, all_levels, electrode_target, frame_targets
 from meas.mismatch import NAMES as MISMATCH_NAMES
 from meas.settle import (FINAL_BEFORE_WRITE_OFF, PROGRAM_LENGTH, READBACK_DELAY, check_full_scale, final_levels,
                          rising_edges)
@@ -526,11 +526,9 @@ def power_table(power, titles, source):
 
 PARAMETER_UNITS = (("_mv_per_ms", "mV/ms"), ("_mv_per_v", "mV/V"), ("_mv", "mV"), ("_db", "dB"))
 PARAMETER_DESCRIPTIONS = {
-    "vref0": "lowest gamma reference and the low VCOM",
-    "vref1": "gamma reference between the first and second segments",
-    "vref2": "gamma reference between the second and third segments",
-    "vref3": "gamma reference between the third and fourth segments",
-    "vref4": "highest gamma reference and the high VCOM",
+    **{f"{name}_vref{index}": f"{name} set's gamma reference {index}" for name in COLOURS for index in range(5)},
+    "vcom_low": "VCOM of the sub-frames shown with pol low",
+    "vcom_high": "VCOM of the sub-frames shown with pol high",
     "dac_weight_half": "share of vhi - vlo given by the half-LSB capacitor, switched in every row",
     "dac_weight_lsb": "share of vhi - vlo given by code bit 0",
     "dac_weight_msb": "share of vhi - vlo given by code bit 1",
@@ -559,7 +557,7 @@ MODEL_FRAME_COLUMNS = ("frame", "row", "code", "vcom", "electrode_start", "elect
 
 
 def parameter_unit(name):
-    if re.fullmatch(r"vref\d", name):
+    if re.fullmatch(r"\w+_vref\d|vcom_\w+", name):
         return "V"
     for suffix, unit in PARAMETER_UNITS:
         if name.endswith(suffix):

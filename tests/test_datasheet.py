@@ -383,7 +383,8 @@ def test_power_sign_and_missing_input(tmp_path):
 # the model
 
 def test_parameter_units():
-    assert parameter_unit("vref3") == "V"
+    assert parameter_unit("green_vref3") == "V"
+    assert parameter_unit("vcom_high") == "V"
     assert parameter_unit("dac_offset_mv") == "mV"
     assert parameter_unit("dac_offset_slope_mv_per_v") == "mV/V"
     assert parameter_unit("droop_low_mv_per_ms") == "mV/ms"
@@ -400,8 +401,8 @@ def test_every_model_parameter_has_a_description():
 
 def test_read_parameters(tmp_path):
     parameters = read_parameters(CASES / "spec" / "model" / "tt" / "model_parameters.txt")
-    assert len(parameters) == 27
-    assert list(parameters)[:2] == ["vref0", "vref1"]
+    assert len(parameters) == 39
+    assert list(parameters)[:2] == ["red_vref0", "red_vref1"]
     assert parameters["dac_weight_msb"] == pytest.approx(0.497353454)
     assert parameters["write_step_low_mv"] == pytest.approx(-1.63998609)
 
