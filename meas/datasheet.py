@@ -12,6 +12,7 @@ import numpy as np
 
 from meas.amp import LEVELS, loop_figures, read_complex
 from meas.codes import CODE_ORDER, FRAME_COLUMNS, drawn_ua, frame_errors
+from meas.colour_timing import draw_timing, read_timing
 from meas.data import read_columns, read_table
 from meas.levels import COLOURS, VREF, all_levels, electrode_target, frame_targets
 from meas.mismatch import NAMES as MISMATCH_NAMES
@@ -908,6 +909,8 @@ PLOTS = (
      f"spec/model/{MODEL_CORNER}/model_codes.txt and spec/model/{MODEL_CORNER}/codes/codes.txt"),
     ("model_drive.png", f"electrode less VCOM against code in frames 0 and 1 of a 240-row frame, model at "
      f"{MODEL_CORNER}", "model", f"spec/model/{MODEL_CORNER}/model_frame.txt"),
+    ("colour_timing.png", "set selects and light enables over six field-sequential sub-frames", "logic",
+     "spec/logic/tt/colour_timing.txt"),
 )
 
 
@@ -973,6 +976,7 @@ def build(run, out, commit=None):
         "model": read_model(folder),
     }
     data["source"]["model"] = "model"
+    data["source"]["logic"] = "sequencer RTL and channel model"
     data["source"]["model_agreement"] = f"model and {simulated_netlist(config, folder, 'model')}"
     limits = {
         "electrode_error": named_row(config, "electrode_error"),
@@ -997,6 +1001,8 @@ def build(run, out, commit=None):
     plots = out / PLOT_FOLDER
     plots.mkdir(parents=True, exist_ok=True)
     written = draw_plots(data, limits, plots)
+    written.append(draw_timing(read_timing(folder / "spec" / "logic" / "tt" / "colour_timing.txt"),
+                               plots / "colour_timing.png", "Six field-sequential sub-frames, logic bench"))
     readme = plots / "README.md"
     readme.write_text(plot_readme(run_name, channel, data["source"]))
     written.append(readme)

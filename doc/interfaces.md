@@ -31,6 +31,13 @@ Port orders (exact):
                      xf off to drive the whole array's nsink; ibias: 1 uA pushed into
                      the pin by the bench, terminated on a diode NMOS; enable: 5 V, low holds every 5 V phase off,
                      en low, and ibn, ibp, vsink at zero current)
+  gamma_mux         red0 red1 red2 red3 red4 green0 .. green4 blue0 .. blue4 set_red set_green set_blue enable
+                    vref0 vref1 vref2 vref3 vref4 vdda vddl vss
+                    (one per array; set_* are the sequencer's 1.8 V one-hot set select; enable low, or two
+                     sets high together, holds every switch off)
+  reference_share   red0 .. blue4 set_red set_green set_blue enable vref0 .. vref4 vdda_mux vddl_mux vss
+                     (the channel's share of gamma_mux and of the bus: 320 times its on-resistance in series
+                     with 10 kohm, 2 pF on each vref)   [bench-side]
   pixel_load        write sense wr xf xf_b nsink vddp vss  params: n (pixels it stands for), field (1: C1
                      copies the write line while wr is high, the flat field of the array bench)   [bench-side]
   column            write sense electrode wr wr_b rd rd_b xf xf_b nsink nsink_g vddp vss  params: field
@@ -40,9 +47,12 @@ Interlock (in bias_level_shift, 5 V domain): pre = pre_req & en & !rd_req & !fbs
 fb_sen = fbsen_req & en & !pre_req; rd = rd_req & en & !pre_req. If both are requested the pre-discharge yields
 and so do rd/fb_sen, so the pre-discharge never conducts with the sense loop or the follower.
 
-Sequencer outputs (1.8 V, active high), 16 bits, out[15:0] =
-  {pol, sink, xf, rd, wr, pre, fb_sen, fb_rep, rst, b2, b1, b0, sel3, sel2, sel1, sel0}
-Inputs: pclk, rst_n, hsync, vsync, code[3:0], vbp[3:0].
+Sequencer outputs (1.8 V, active high), 22 bits, out[21:0] =
+  {light_blue, light_green, light_red, set_blue, set_green, set_red,
+   pol, sink, xf, rd, wr, pre, fb_sen, fb_rep, rst, b2, b1, b0, sel3, sel2, sel1, sel0}
+Inputs, 23 bits, in[22:0] = {light_delay[7:0], colour[1:0], mode, vbp[3:0], code[3:0], rst_n, vsync, hsync, pclk}.
+mode 0 is monochrome (the red set, the three lights together), 1 field-sequential; colour 0 red, 1 green,
+2 blue, 3 read as red, sampled with each accepted VSYNC.
 
 Line phases, counts of pclk (16 MHz, 62.5 ns) after the registered HSYNC rise (count 0):
   0   code latched (inverted when pol = 0); sel[3:0] one-hot from code[3:2] driven at count 2
@@ -64,9 +74,13 @@ transfer) are blanking; the next one is active line 1. Lines past 240 are locked
 A short line (HSYNC while a line is in its phases) ends write, then read (>= 2 counts apart), then the new line's
 preset >= 2 counts after read off. pol = 1 means VCOM = 2.9 V. Codes latched while pol = 0 are inverted
 (code -> 15 - code), because they are displayed after the next transfer toggles pol to 1.
-Reset: every output low (pol = 0).
+At the transfer start the mode is registered, the display colour takes the write colour and the write colour
+the sampled colour, the lights fall, and a changing set falls with every set off until count 4. Lights rise
+light_delay HSYNC rises after the transfer ends, if the frame just transferred wrote all 240 rows, began after
+reset, and no mode change came at this transfer.
+Reset: every output low (pol = 0); no set is selected until the first transfer.
 
-Levels: vref = 0.9 1.3 1.9 2.5 2.9 V; level(n) = vref[n/4] + (vref[n/4+1]-vref[n/4])*((n%4)+0.5)/4, 0.95 .. 2.85 V;
+Levels: vref = 0.9 1.3 1.9 2.5 2.9 V (the red set; green 1.1 1.45 1.9 2.35 2.7, blue 1.3 1.6 1.9 2.2 2.5); level(n) = vref[n/4] + (vref[n/4+1]-vref[n/4])*((n%4)+0.5)/4, 0.95 .. 2.85 V;
 level(n) + level(15-n) = 3.8 V.
 
 Column environment (estimates from the drawn 2 x 2 tile): pixel pitch 20 um, column 4.8 mm; write and sense lines
