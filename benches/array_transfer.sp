@@ -47,10 +47,8 @@ vblue1 blue1 0 1.6
 vblue2 blue2 0 1.9
 vblue3 blue3 0 2.2
 vblue4 blue4 0 2.5
-vdda_mux vdda_mux 0 {vdd}
-vddl_mux vddl_mux 0 {vddl}
 xreferences red0 red1 red2 red3 red4 green0 green1 green2 green3 green4 blue0 blue1 blue2 blue3 blue4
-+ set_red set_green set_blue enable_mux vref0 vref1 vref2 vref3 vref4 vdda_mux vddl_mux vss reference_share
++ set_red set_green set_blue enable vref0 vref1 vref2 vref3 vref4 vddl vss reference_share
 
 * bias reference, 1 uA into the channel
 ibias vdda ibias 1u
@@ -60,7 +58,6 @@ cbias ibias vss 1p
 venable enable_s 0 pwl(0 0 0.5u 0 {0.5u+20n} {vdd})
 renable enable_s enable 1k
 cenable enable 0 50f
-renable_mux enable_s enable_mux 1k
 
 * pixel clock, 16 MHz, a logic-level source into the sequencer
 aclock 0 pclk pixel_clock

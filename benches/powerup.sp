@@ -17,7 +17,7 @@ vddl vddl 0 pwl(0 0 {part_a+26u} 0 {part_a+26u+ramp} {vddl} {part_a+128u} {vddl}
 + {part_b+1u} 0 {part_b+1u+ramp} {vddl})
 
 * the reference sets, the bias reference and the vcom driver come up with vdda, as they would from
-* circuits on the same rail. The multiplexer's supplies follow vdda and vddl outside their probes.
+* circuits on the same rail.
 bred0 red0 0 v = 0.9 * v(vdda) / {vdd}
 bred1 red1 0 v = 1.3 * v(vdda) / {vdd}
 bred2 red2 0 v = 1.9 * v(vdda) / {vdd}
@@ -33,10 +33,8 @@ bblue1 blue1 0 v = 1.6 * v(vdda) / {vdd}
 bblue2 blue2 0 v = 1.9 * v(vdda) / {vdd}
 bblue3 blue3 0 v = 2.2 * v(vdda) / {vdd}
 bblue4 blue4 0 v = 2.5 * v(vdda) / {vdd}
-emux_vdda vdda_mux 0 vdda 0 1
-emux_vddl vddl_mux 0 vddl 0 1
 xreferences red0 red1 red2 red3 red4 green0 green1 green2 green3 green4 blue0 blue1 blue2 blue3 blue4
-+ set_red set_green set_blue enable_mux vref0 vref1 vref2 vref3 vref4 vdda_mux vddl_mux 0 reference_share
++ set_red set_green set_blue enable vref0 vref1 vref2 vref3 vref4 vddl 0 reference_share
 
 bbias vdda ibias i = 1u * max(v(vdda), 0) / {vdd}
 cbias ibias 0 1p
@@ -51,7 +49,6 @@ venable enable_s 0 pwl(0 0 {part_a+71u} 0 {part_a+71u+tedge} {vdd} {part_a+126u}
 + {part_b+71u} 0 {part_b+71u+tedge} {vdd})
 renable enable_s enable 1k
 cenable enable 0 50f
-renable_mux enable_s enable_mux 1k
 
 * logic inputs
 * d_cosim drives the kit buffers' inputs at the fixed vddl parameter, but the buffers sit on the ramping

@@ -1,30 +1,32 @@
 * the channel's share of the array's reference bus and of its gamma set multiplexer
 
-* The whole multiplexer drives a copy of this channel's node, and a 320th of its current comes back
-* into the node, so the channel sees 320 times the multiplexer's on-resistance in series with its
-* 10 kohm and 2 pF share of the bus (31 ohm and 640 pF for the array). The multiplexer's supplies are
-* the bench's own, outside the channel's rail probes.
+* Each set's switch is the multiplexer's bound at slow, 50 ohm, times 320, in series with the channel's
+* 10 kohm and 2 pF share of the bus (31 ohm and 640 pF for the array). The switches follow the
+* sequencer's set selects, gated by enable as the multiplexer gates them; its transistors, shifters
+* and their timing are judged on the whole multiplexer in the gamma_mux bench.
 .subckt reference_share red0 red1 red2 red3 red4 green0 green1 green2 green3 green4 blue0 blue1 blue2 blue3 blue4
-+ set_red set_green set_blue enable vref0 vref1 vref2 vref3 vref4 vdda_mux vddl_mux vss
++ set_red set_green set_blue enable vref0 vref1 vref2 vref3 vref4 vddl vss
+.model share_switch sw vt=0.5 vh=0.05 ron={320 * 50} roff=1e12
 
-xmux red0 red1 red2 red3 red4 green0 green1 green2 green3 green4 blue0 blue1 blue2 blue3 blue4
-+ set_red set_green set_blue enable line0 line1 line2 line3 line4 vdda_mux vddl_mux vss gamma_mux
+bred red_on vss v = (v(set_red, vss) > 0.5 * v(vddl, vss)) * (v(enable, vss) > 0.5 * {vdd})
+bgreen green_on vss v = (v(set_green, vss) > 0.5 * v(vddl, vss)) * (v(enable, vss) > 0.5 * {vdd})
+bblue blue_on vss v = (v(set_blue, vss) > 0.5 * v(vddl, vss)) * (v(enable, vss) > 0.5 * {vdd})
 
-vcopy0 line0 copy0 0
-vcopy1 line1 copy1 0
-vcopy2 line2 copy2 0
-vcopy3 line3 copy3 0
-vcopy4 line4 copy4 0
-ecopy0 copy0 vss bus0 vss 1
-ecopy1 copy1 vss bus1 vss 1
-ecopy2 copy2 vss bus2 vss 1
-ecopy3 copy3 vss bus3 vss 1
-ecopy4 copy4 vss bus4 vss 1
-fshare0 vss bus0 vcopy0 {1/320}
-fshare1 vss bus1 vcopy1 {1/320}
-fshare2 vss bus2 vcopy2 {1/320}
-fshare3 vss bus3 vcopy3 {1/320}
-fshare4 vss bus4 vcopy4 {1/320}
+sred0 red0 bus0 red_on vss share_switch
+sred1 red1 bus1 red_on vss share_switch
+sred2 red2 bus2 red_on vss share_switch
+sred3 red3 bus3 red_on vss share_switch
+sred4 red4 bus4 red_on vss share_switch
+sgreen0 green0 bus0 green_on vss share_switch
+sgreen1 green1 bus1 green_on vss share_switch
+sgreen2 green2 bus2 green_on vss share_switch
+sgreen3 green3 bus3 green_on vss share_switch
+sgreen4 green4 bus4 green_on vss share_switch
+sblue0 blue0 bus0 blue_on vss share_switch
+sblue1 blue1 bus1 blue_on vss share_switch
+sblue2 blue2 bus2 blue_on vss share_switch
+sblue3 blue3 bus3 blue_on vss share_switch
+sblue4 blue4 bus4 blue_on vss share_switch
 
 rb0 bus0 vref0 10k
 rb1 bus1 vref1 10k
