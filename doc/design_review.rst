@@ -249,25 +249,30 @@ names the part of the work that will bring the cover.
      - A frame buffer shows a sub-frame one period after it is written, so one colour counter for
        the gamma set and the light lights the data of one colour under the next.
      - major
-     - Open. A write colour and a display colour, the latter loaded at each transfer, with the
-       enables held low until a transfer of rows all written.
-     - Open: the field-sequential mode's issue, logic bench (lit colour against the set in force at
-       each transferred row's write off).
+     - The sequencer keeps a write colour, which selects the set, and a display colour, loaded from it
+       at each transfer start, which selects the light. A light rises light_delay lines after the
+       transfer ends and only after a transfer of a frame that wrote all 240 rows, began after reset
+       and did not end at a mode change (note on the light at the transfer start).
+     - logic bench (logic_bench): the lit colour against the set in force at each shown row's write
+       off, no light in the first sub-frame after reset or after a mode change, light delays of 0, 40
+       and 250 lines; the planted fault light_from_write_colour; the model bench's six sub-frames
+       (each colour lit under its own set).
    * - 28
      - The set switching at the raw VSYNC, which may fall inside line 240, moves that row onto the
        next colour's set.
      - major
-     - Open. The set switches, break-before-make, at the deferred transfer start.
-     - Open: the field-sequential mode's issue, logic bench with VSYNC at counts 10, 150 and 270 of
-       line 240, and the colour bench.
+     - The set switches at the deferred transfer start, with every set off for four counts, and the
+       mode is registered there; gamma_mux opens a set only while its select is the only one high.
+     - logic bench with VSYNC at counts 10, 150 and 270 of line 240 and the break-before-make checked
+       at every change; colour bench at every corner (colour_first_line_error, the first line after
+       each of nine set changes); gamma_mux bench (gamma_mux_overlap, gamma_mux_settling).
    * - 29
      - A free-running colour counter stays wrong for ever after a reset mid colour frame or a lost
        VSYNC.
      - major
-     - Open. A colour input from the host, sampled with VSYNC, reloads the write colour every
+     - A colour input from the host, sampled with each accepted VSYNC, reloads the write colour every
        sub-frame.
-     - Open: the field-sequential mode's issue, logic bench with a reset mid colour frame and a
-       dropped VSYNC.
+     - logic bench with a reset inside a colour frame and a dropped VSYNC.
    * - 30
      - The array needs 320 codes a line, but the partition held one code latch in the shared
        sequencer, so a 16 MHz code bus would cross every strip while the loops settle.

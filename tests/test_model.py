@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from meas.levels import VREF, level
-from meas.model import (LEVELS, agreement, fit_amp, fit_dac, fit_pixel, frame_figures,
+from meas.levels import SETS, VREF, level
+from meas.model import (LEVELS, agreement, colour_figures, fit_amp, fit_dac, fit_pixel, frame_figures,
                         hold_change_mv_per_ms, write_parameters)
 
 
@@ -143,3 +143,44 @@ def test_parameter_file_lines(tmp_path):
 
 def test_levels_are_the_fit_points():
     assert LEVELS == pytest.approx((level(0), 1.9, level(15)))
+
+
+def colour_table(offset_mv=0.0, lit=(0, 1, 2, 0, 1, 2)):
+    """Six sub-frames R+ G- B+ R- G+ B- of 16 rows, one a code, with a common offset on every electrode."""
+    names = ("red", "green", "blue")
+    columns = {name: [] for name in ("frame", "row", "code", "colour", "lit", "vcom", "electrode_start",
+                                      "electrode_end")}
+    for frame in range(6):
+        vcom = 0.9 if frame % 2 == 0 else 2.9
+        for code in range(16):
+            vref = SETS[names[frame % 3]]
+            electrode = level(code, vref) if vcom < 1 else 3.8 - level(code, vref)
+            for name, value in (("frame", frame), ("row", code), ("code", code), ("colour", frame % 3),
+                                ("lit", lit[frame]), ("vcom", vcom), ("electrode_start", electrode + 1e-3 * offset_mv),
+                                ("electrode_end", electrode + 1e-3 * offset_mv)):
+                columns[name].append(value)
+    return {name: np.array(values, dtype=float) for name, values in columns.items()}
+
+
+def test_colour_drive_balanced():
+    figures = colour_figures(colour_table())
+    assert figures["colour_drive_dc_max_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["colour_drive_error_max_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["colour_lit_mismatch"] == 0
+
+
+def test_colour_offset_is_dc():
+    figures = colour_figures(colour_table(offset_mv=2.5))
+    assert figures["colour_drive_dc_max_mv"] == pytest.approx(2.5)
+    assert figures["colour_drive_dc_blue_mv"] == pytest.approx(2.5)
+
+
+def test_colour_lit_under_another_set():
+    assert colour_figures(colour_table(lit=(2, 0, 1, 2, 0, 1)))["colour_lit_mismatch"] == 6
+
+
+def test_colour_needs_six_sub_frames():
+    table = colour_table()
+    keep = table["frame"] < 5
+    with pytest.raises(ValueError, match="six sub-frames"):
+        colour_figures({name: values[keep] for name, values in table.items()})
