@@ -144,13 +144,15 @@ def write_parameters(path, parameters):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_icarus(folder, top, bench, arguments):
-    image = folder / f"{top}.vvp"
+def run_icarus(folder, top, bench, arguments, name=None, parameters=None):
+    name = name or top
+    image = folder / f"{name}.vvp"
     sources = [str(Path(source).resolve()) for source in (*SOURCES, bench)]
-    run(["iverilog", "-g2012", "-s", top, "-o", str(image), *sources], folder, f"{top}.compile.log")
-    text = run(["vvp", "-n", image.name, *arguments], folder, f"{top}.log")
+    overrides = [f"-P{top}.{key}={value}" for key, value in (parameters or {}).items()]
+    run(["iverilog", "-g2012", "-s", top, *overrides, "-o", str(image), *sources], folder, f"{name}.compile.log")
+    text = run(["vvp", "-n", image.name, *arguments], folder, f"{name}.log")
     if "$finish called" not in text:
-        raise RuntimeError(f"vvp {top} did not finish, see {folder / f'{top}.log'}")
+        raise RuntimeError(f"vvp {name} did not finish, see {folder / f'{name}.log'}")
 
 
 def frame_figures(table):
@@ -283,8 +285,9 @@ def main():
     model_errors = frame_errors(model_table)
     frame = read_table(folder / "model_frame.txt",
                        ["frame", "row", "code", "vcom", "electrode_start", "electrode_end"])
-    run_icarus(folder, "model_colour_tb", BENCHES / "model_colour_tb.sv",
-               [f"+model_parameters={parameter_file}", "+table=model_colour.txt"])
+    run_icarus(folder, "model_frame_tb", BENCHES / "model_frame_tb.sv",
+               [f"+model_parameters={parameter_file}", "+table=model_colour.txt"], name="model_colour",
+               parameters={"MODE": 1, "SUBFRAMES": 7, "JUDGED": 6})
     colour = read_table(folder / "model_colour.txt", COLOUR_COLUMNS)
 
     # the same frames on transistors

@@ -26,27 +26,8 @@ module logic_tb;
   logic [21:0] out;
   real vdac, vcom, electrode;
 
-  // the display's row scanner: the first hsync after vsync is blanking line 1, row 0 follows vbp of them
-  int row = -1;
-  int scanned = -1;
-  int blanking = 0;
-  bit restart = 1'b0;
-  realtime vsync_rose = -1.0e9;
-
-  always @(posedge vsync) begin
-    restart = 1'b1;
-    vsync_rose = $realtime;
-    blanking = vbp;
-  end
-
-  // a vsync that rises with this hsync starts the count one lower, so wait for its block first
-  always @(posedge hsync) begin
-    #0;
-    if (restart) scanned = vsync_rose == $realtime ? 0 : 1;
-    else if (scanned >= 0) scanned++;
-    restart = 1'b0;
-    row = scanned > blanking && scanned - blanking - 1 < ROWS ? scanned - blanking - 1 : -1;
-  end
+  int row;
+  row_scanner #(.ROWS(ROWS)) scanner (.*);
 
   sequencer dut (.*);
   channel_model #(.ROWS(ROWS)) channel (.*);
@@ -666,26 +647,8 @@ module logic_colour_tb;
   logic sel0, sel1, sel2, sel3, b0, b1, b2, rst, fb_rep, fb_sen, pre, wr, rd, xf, sink, pol;
   real vdac, vcom, electrode;
 
-  // the display's row scanner, as in the monochrome bench
-  int row = -1;
-  int scanned = -1;
-  int blanking = 0;
-  bit restart = 1'b0;
-  realtime vsync_rose = -1.0e9;
-
-  always @(posedge vsync) begin
-    restart = 1'b1;
-    vsync_rose = $realtime;
-    blanking = vbp;
-  end
-
-  always @(posedge hsync) begin
-    #0;
-    if (restart) scanned = vsync_rose == $realtime ? 0 : 1;
-    else if (scanned >= 0) scanned++;
-    restart = 1'b0;
-    row = scanned > blanking && scanned - blanking - 1 < ROWS ? scanned - blanking - 1 : -1;
-  end
+  int row;
+  row_scanner #(.ROWS(ROWS)) scanner (.*);
 
   sequencer dut (.*);
   channel_model #(.ROWS(ROWS)) channel (.*);
@@ -1088,6 +1051,40 @@ module logic_reset_tb;
 
     foreach (names[i]) if (unknown[i]) $display("unknown after reset: %s", names[i]);
     $display("unknown_outputs = %0d", $countones(unknown));
+  end
+
+endmodule
+
+// the display's row scanner: the first hsync after vsync is blanking line 1, row 0 follows vbp of them
+module row_scanner #(
+    parameter int ROWS = 240
+) (
+    input logic hsync,
+    input logic vsync,
+    input logic [3:0] vbp,
+    output int row
+);
+
+  int scanned = -1;
+  int blanking = 0;
+  bit restart = 1'b0;
+  realtime vsync_rose = -1.0e9;
+
+  initial row = -1;
+
+  always @(posedge vsync) begin
+    restart = 1'b1;
+    vsync_rose = $realtime;
+    blanking = vbp;
+  end
+
+  // a vsync that rises with this hsync starts the count one lower, so wait for its block first
+  always @(posedge hsync) begin
+    #0;
+    if (restart) scanned = vsync_rose == $realtime ? 0 : 1;
+    else if (scanned >= 0) scanned++;
+    restart = 1'b0;
+    row = scanned > blanking && scanned - blanking - 1 < ROWS ? scanned - blanking - 1 : -1;
   end
 
 endmodule
