@@ -290,8 +290,8 @@ names the part of the work that will bring the cover.
      - loop bench (amp_loop_phase_margin, preset_loop_phase_margin) and column_cap rows on the new
        netlist; row pixel_stray_nets (at most 0 nets without a pin) in the drawn bench.
 
-Status of the covers in the CI run of commit 290280b (started 2026-12-24 04:35 UTC, `bash .ci/run` on a
-clean clone, exit 0; the run of 6ce1da5 gave the same figures), with the segment selector, the C-2C DAC, column_amp and the pixel extracted from
+Status of the covers in the CI run of commit bc436f9 (started 2026-12-24 06:46 UTC, `bash .ci/run` on a
+clean clone, exit 0), with the segment selector, the C-2C DAC, column_amp and the pixel extracted from
 their layouts: SIGNOFF PASS for the column amplifier's, the selector's and the pixel's configurations,
 SIGNOFF OPEN for the channel's and the DAC's, whose failing rows stand in signoff/pending. Run there and
 met at every corner that their rows name: the codes bench (findings 2, 4, 11, 16, 19, with
@@ -299,8 +299,12 @@ channel_power by the partition for 24 and error_with_hold_mv for 13), the mismat
 seeds at slow (3, 15), the column_cap rows (5, 18, and the write-sense coupling of the minor row), the
 droop bench (9), the loop bench with preset_loop_phase_margin (10, 20, and the minor row), the settle
 bench (1), the array_transfer bench (23, 26), the flow bench with flow_power_committed (24), the logic
-bench around the channel model, 13830 checks with no failure and no unknown output after reset (6, 7,
-11, 12, 14), and the drawn benches' width rows of the three strip blocks, 39.66, 37.2 and 26.0 um (21).
+bench around the channel model in both modes, 29405 checks with no failure and no unknown output after
+reset (6, 7, 11, 12, 14, 27, 28, 29), the colour bench, 4.39, 4.76 and 7.73 mV at slow, tt and fast on
+the first line after each of nine set changes (28), the gamma_mux bench, 33.92 ohm at slow and no
+overlap of two sets (28), the model bench's colour_dc_drive, 2.369 mV, with every sub-frame lit under
+its own colour (27), and the drawn benches' width rows of the three strip blocks, 39.66, 37.2 and 26.0
+um (21).
 The powerup bench (8) met powerup_phase_overlap, powerup_phases_off, powerup_peak_vdda, powerup_peak_vddl
 and powerup_first_code; powerup_peak_vddp was not met (389, 445 and 481.2 uA at slow, tt and fast against
 350 uA), because its 1 us window holds the transfer that the array's sink bias now makes work, and it
@@ -310,17 +314,18 @@ DAC's dac_bit_weights (25) was met at tt (0.065 %) and not at slow and fast (0.6
 it stands in signoff/pending after three recorded trims (note on the drawn DAC's bit weights). The
 phases stay off with enable low, which is the failing case of finding 8, and the row_phases_ungated
 fault is caught. The planted faults transfer_pmos_gate_xf, row_phases_ungated, write_pmos_on_read_line,
-inversion_out_of_step and sink_boost_switch_phase were caught. In the pixel's configuration DRC, LVS,
+inversion_out_of_step, sink_boost_switch_phase and light_from_write_colour (27) were caught. In the pixel's configuration DRC, LVS,
 the pixel_switch_error row (16), the drawn bench's tile_open_area and pixel_stray_nets rows (22 and the
 minor row) and the planted faults follower_well_tap_vss (17), shield_cut_past_electrode (22) and
 stray_line_beside_nsink passed; in the column amplifier's, DRC, LVS, amp_loop_phase_margin and
 amp_strip_width passed; in the selector's, DRC, LVS, selector_settling and selector_strip_width passed;
 in the DAC's, DRC, LVS and dac_strip_width passed. Not run in CI, because no row of the channel uses
 them: the dac bench (2), the dac_weights_amp bench (25) and the shifters bench (7, 8); the
-dac_weights_amp bench was run at slow, tt and fast on the circuits of this run (note on the drawn DAC's
-bit weights), and the dac and shifters benches were last run on earlier commits (note on the array
+dac_weights_amp bench was run at slow, tt and fast on commit 290280b, whose DAC and amplifier this run
+shares (note on the drawn DAC's bit weights), and the dac and shifters benches were last run on earlier commits (note on the array
 transfer, note on the crossings). Run outside CI and recorded in their notes: the second mismatch draw
-of 100 samples at slow with seed 13 on the circuits of this run (15), the crossings (7), the rail
-comparison (4) and the boost sizes of the power-up peak (8, 26). Open: 27 to 30, each named above with
-the part of the work that will cover it, the power-up peak on vddp of finding 8's row and the DAC's
+of 100 samples at slow with seed 13 on commit 290280b, before the multiplexer's share joined the bus
+(15), the crossings (7), the rail
+comparison (4) and the boost sizes of the power-up peak (8, 26). Open: 30, named above with the part of
+the work that will cover it, the power-up peak on vddp of finding 8's row and the DAC's
 weights at slow and fast of finding 25's row.

@@ -77,6 +77,7 @@ settle's error_mv from 0.2258 to 0.383 and powerup's first_code_error_mv from 4.
 | 0bfdbe0 (the column's ground share as one parameter, the shifters measurement's helper) | 22 min 48 s | 120 min 44 s | 1 min 18 s | 122 min 2 s | the same, values.csv of every configuration identical to 585bba0's |
 | 6ce1da5 (the strip's blocks drawn, the DAC's and the selector's configurations added) | 27 min 36 s | 142 min 54 s | 1 min 35 s | 144 min 29 s | column_amp, pixel and segment_selector PASS, iseline OPEN (powerup_peak_vddp pending), c2c_dac OPEN (dac_bit_weights pending) |
 | 290280b (6ce1da5 with the measurements' worst-value helper shared and the DAC's weight decks on one stimulus file) | 28 min 29 s | 144 min 7 s | 1 min 34 s | 145 min 41 s | the same, every row's figure the same as 6ce1da5's |
+| bc436f9 (the field-sequential mode: the colour bench at three corners, the gamma_mux bench, the longer logic bench and its fault, the multiplexer's share in every channel deck) | 26 min 51 s | 150 min 12 s | 1 min 35 s | 151 min 47 s | the same verdicts, 37 rows in the channel's configuration |
 
 The runs of 9cba0ae, 585bba0 and 0bfdbe0 did the same work and differ in CPU time by up to a fifth; the
 machine's load beside them was not recorded, so that spread has no measured cause here. The run of 9cba0ae is within the 180 minutes of user plus sys that keep a 2-core machine inside CI's
@@ -88,3 +89,8 @@ In the run of 6ce1da5 the checks of the two new configurations, as signoff timed
 and 2 s (selector) for their spec checks, and seconds each for DRC, LVS and extraction. The codes deck
 took 7 min 55 s at tt with the extracted DAC and selector, and the channel's faults check 432 s (523 s in
 the run of 9cba0ae).
+
+In the run of bc436f9 the colour deck took 4 min 3 s to 4 min 17 s a corner and the codes deck 6 min
+55 s at tt (from its files' times, beside the other decks), and the channel's faults check 451 s. The
+whole multiplexer in every channel deck would have cost about a third more of each deck's time (note
+on the reference share's bench time), so the channel decks carry its share as switches instead.
