@@ -153,6 +153,18 @@ def leak_figures(table):
     return {"enable_low_leak_ua": 1e6 * float(np.max(np.abs(table["current"])))}
 
 
+def interlock_figures(table):
+    """Largest current in uA in any source of the three sets with enable high and two or three latches high."""
+    cases = set(zip(table["red"], table["green"], table["blue"]))
+    pairs = {(1.0, 1.0, 0.0), (0.0, 1.0, 1.0), (1.0, 0.0, 1.0)}
+    if not pairs <= cases or any(sum(case) < 2 for case in cases):
+        raise ValueError(f"the interlock cases hold the latch states {sorted(cases)}, not every pair of sets")
+    per_case = len(SETS) * LINES
+    if len(table["current"]) != per_case * len(cases):
+        raise ValueError(f"each interlock case must list all {per_case} sources")
+    return {"interlock_leak_ua": 1e6 * float(np.max(np.abs(table["current"])))}
+
+
 def main():
     folder = run_dir()
     levels = levels_by_set(read_table(folder / "gamma_mux_levels.txt", LEVEL_COLUMNS))
@@ -161,6 +173,7 @@ def main():
     figures.update(overlap_figures(waves, levels))
     figures.update(settle_figures(waves, levels))
     figures.update(leak_figures(read_table(folder / "gamma_mux_leak.txt", LEAK_COLUMNS)))
+    figures.update(interlock_figures(read_table(folder / "gamma_mux_interlock.txt", LEAK_COLUMNS)))
     for name, value in figures.items():
         report(name, value)
 

@@ -185,3 +185,25 @@ def test_main_without_run_folder_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(FileNotFoundError):
         gamma_mux.main()
+
+
+def interlock_table(cases=((1, 1, 0), (0, 1, 1), (1, 0, 1), (1, 1, 1)), current=-5e-12):
+    rows = np.array([(*case, index, line) for case in cases for index in range(3) for line in range(5)], dtype=float)
+    return {"red": rows[:, 0], "green": rows[:, 1], "blue": rows[:, 2], "set": rows[:, 3],
+            "line": rows[:, 4], "current": np.full(len(rows), current)}
+
+
+def test_known_interlock_leak():
+    table = interlock_table()
+    table["current"][7] = 2e-9
+    assert gamma_mux.interlock_figures(table)["interlock_leak_ua"] == pytest.approx(2e-3)
+
+
+def test_interlock_without_every_pair_fails():
+    with pytest.raises(ValueError, match="pair"):
+        gamma_mux.interlock_figures(interlock_table(cases=((1, 1, 0), (1, 1, 1))))
+
+
+def test_interlock_with_a_set_alone_fails():
+    with pytest.raises(ValueError, match="pair"):
+        gamma_mux.interlock_figures(interlock_table(cases=((1, 1, 0), (0, 1, 1), (1, 0, 1), (1, 0, 0))))
