@@ -32,21 +32,7 @@ fother_vdda vdda_board vss vi_vdda 319
 
 * the three reference sets through the multiplexer onto the channel's share of the bus, its wire
 * capacitance to the chip's vss
-vred0 red0 0 0.9
-vred1 red1 0 1.3
-vred2 red2 0 1.9
-vred3 red3 0 2.5
-vred4 red4 0 2.9
-vgreen0 green0 0 1.1
-vgreen1 green1 0 1.45
-vgreen2 green2 0 1.9
-vgreen3 green3 0 2.35
-vgreen4 green4 0 2.7
-vblue0 blue0 0 1.3
-vblue1 blue1 0 1.6
-vblue2 blue2 0 1.9
-vblue3 blue3 0 2.2
-vblue4 blue4 0 2.5
+.include benches/reference_sets.spice
 xreferences red0 red1 red2 red3 red4 green0 green1 green2 green3 green4 blue0 blue1 blue2 blue3 blue4
 + set_red set_green set_blue enable vref0 vref1 vref2 vref3 vref4 vddl vss reference_share
 

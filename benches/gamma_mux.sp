@@ -1,26 +1,10 @@
-gamma set multiplexer on the array's reference bus, with its on-resistance, six set changes, leakage with enable low and two selects at once
+gamma set multiplexer on the array's reference bus, six set changes
 
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 
 * reference sets
-* red is the specification's set. In each set vref[k] + vref[4-k] = 3.8 V, so that inversion by code
-* gives every colour the same drive in both polarities.
-vred0 red0 0 0.9
-vred1 red1 0 1.3
-vred2 red2 0 1.9
-vred3 red3 0 2.5
-vred4 red4 0 2.9
-vgreen0 green0 0 1.1
-vgreen1 green1 0 1.45
-vgreen2 green2 0 1.9
-vgreen3 green3 0 2.35
-vgreen4 green4 0 2.7
-vblue0 blue0 0 1.3
-vblue1 blue1 0 1.6
-vblue2 blue2 0 1.9
-vblue3 blue3 0 2.2
-vblue4 blue4 0 2.5
+.include benches/reference_sets.spice
 
 * sequencer's selects at vddl, 1 ns edges
 * red from reset, then red to green, green to blue, blue to red, and back red to blue, blue to green and
@@ -82,179 +66,6 @@ cbus4c bus4c 0 160p
 rbus4d bus4c far4 7.75
 cbus4d far4 0 160p
 
-* enable low
-* four copies with enable at vss and their sources through ammeters, one for each set selected alone
-* and one with all three high, as the latches might come up. The largest current in any source bounds
-* what one set passes into another, since it also holds the junction leakage of that source's switches.
-voff_red_red0 red0 off_red_red0 0
-voff_red_red1 red1 off_red_red1 0
-voff_red_red2 red2 off_red_red2 0
-voff_red_red3 red3 off_red_red3 0
-voff_red_red4 red4 off_red_red4 0
-voff_red_green0 green0 off_red_green0 0
-voff_red_green1 green1 off_red_green1 0
-voff_red_green2 green2 off_red_green2 0
-voff_red_green3 green3 off_red_green3 0
-voff_red_green4 green4 off_red_green4 0
-voff_red_blue0 blue0 off_red_blue0 0
-voff_red_blue1 blue1 off_red_blue1 0
-voff_red_blue2 blue2 off_red_blue2 0
-voff_red_blue3 blue3 off_red_blue3 0
-voff_red_blue4 blue4 off_red_blue4 0
-xoff_red off_red_red0 off_red_red1 off_red_red2 off_red_red3 off_red_red4 off_red_green0 off_red_green1 off_red_green2 off_red_green3 off_red_green4 off_red_blue0 off_red_blue1 off_red_blue2 off_red_blue3 off_red_blue4
-+ vddl 0 0 0 off_red_vref0 off_red_vref1 off_red_vref2 off_red_vref3 off_red_vref4 vdda vddl 0 gamma_mux
-voff_green_red0 red0 off_green_red0 0
-voff_green_red1 red1 off_green_red1 0
-voff_green_red2 red2 off_green_red2 0
-voff_green_red3 red3 off_green_red3 0
-voff_green_red4 red4 off_green_red4 0
-voff_green_green0 green0 off_green_green0 0
-voff_green_green1 green1 off_green_green1 0
-voff_green_green2 green2 off_green_green2 0
-voff_green_green3 green3 off_green_green3 0
-voff_green_green4 green4 off_green_green4 0
-voff_green_blue0 blue0 off_green_blue0 0
-voff_green_blue1 blue1 off_green_blue1 0
-voff_green_blue2 blue2 off_green_blue2 0
-voff_green_blue3 blue3 off_green_blue3 0
-voff_green_blue4 blue4 off_green_blue4 0
-xoff_green off_green_red0 off_green_red1 off_green_red2 off_green_red3 off_green_red4 off_green_green0 off_green_green1 off_green_green2 off_green_green3 off_green_green4 off_green_blue0 off_green_blue1 off_green_blue2 off_green_blue3 off_green_blue4
-+ 0 vddl 0 0 off_green_vref0 off_green_vref1 off_green_vref2 off_green_vref3 off_green_vref4 vdda vddl 0 gamma_mux
-voff_blue_red0 red0 off_blue_red0 0
-voff_blue_red1 red1 off_blue_red1 0
-voff_blue_red2 red2 off_blue_red2 0
-voff_blue_red3 red3 off_blue_red3 0
-voff_blue_red4 red4 off_blue_red4 0
-voff_blue_green0 green0 off_blue_green0 0
-voff_blue_green1 green1 off_blue_green1 0
-voff_blue_green2 green2 off_blue_green2 0
-voff_blue_green3 green3 off_blue_green3 0
-voff_blue_green4 green4 off_blue_green4 0
-voff_blue_blue0 blue0 off_blue_blue0 0
-voff_blue_blue1 blue1 off_blue_blue1 0
-voff_blue_blue2 blue2 off_blue_blue2 0
-voff_blue_blue3 blue3 off_blue_blue3 0
-voff_blue_blue4 blue4 off_blue_blue4 0
-xoff_blue off_blue_red0 off_blue_red1 off_blue_red2 off_blue_red3 off_blue_red4 off_blue_green0 off_blue_green1 off_blue_green2 off_blue_green3 off_blue_green4 off_blue_blue0 off_blue_blue1 off_blue_blue2 off_blue_blue3 off_blue_blue4
-+ 0 0 vddl 0 off_blue_vref0 off_blue_vref1 off_blue_vref2 off_blue_vref3 off_blue_vref4 vdda vddl 0 gamma_mux
-voff_all_red0 red0 off_all_red0 0
-voff_all_red1 red1 off_all_red1 0
-voff_all_red2 red2 off_all_red2 0
-voff_all_red3 red3 off_all_red3 0
-voff_all_red4 red4 off_all_red4 0
-voff_all_green0 green0 off_all_green0 0
-voff_all_green1 green1 off_all_green1 0
-voff_all_green2 green2 off_all_green2 0
-voff_all_green3 green3 off_all_green3 0
-voff_all_green4 green4 off_all_green4 0
-voff_all_blue0 blue0 off_all_blue0 0
-voff_all_blue1 blue1 off_all_blue1 0
-voff_all_blue2 blue2 off_all_blue2 0
-voff_all_blue3 blue3 off_all_blue3 0
-voff_all_blue4 blue4 off_all_blue4 0
-xoff_all off_all_red0 off_all_red1 off_all_red2 off_all_red3 off_all_red4 off_all_green0 off_all_green1 off_all_green2 off_all_green3 off_all_green4 off_all_blue0 off_all_blue1 off_all_blue2 off_all_blue3 off_all_blue4
-+ vddl vddl vddl 0 off_all_vref0 off_all_vref1 off_all_vref2 off_all_vref3 off_all_vref4 vdda vddl 0 gamma_mux
-
-* two selects at once
-* four copies with enable high and two or three selects high together, as an overlap of the selects
-* or latches that came up so would leave them. The interlock must hold every switch off, so the
-* sources carry leakage alone where two sets would otherwise meet through two switches.
-vboth_red_green_red0 red0 both_red_green_red0 0
-vboth_red_green_red1 red1 both_red_green_red1 0
-vboth_red_green_red2 red2 both_red_green_red2 0
-vboth_red_green_red3 red3 both_red_green_red3 0
-vboth_red_green_red4 red4 both_red_green_red4 0
-vboth_red_green_green0 green0 both_red_green_green0 0
-vboth_red_green_green1 green1 both_red_green_green1 0
-vboth_red_green_green2 green2 both_red_green_green2 0
-vboth_red_green_green3 green3 both_red_green_green3 0
-vboth_red_green_green4 green4 both_red_green_green4 0
-vboth_red_green_blue0 blue0 both_red_green_blue0 0
-vboth_red_green_blue1 blue1 both_red_green_blue1 0
-vboth_red_green_blue2 blue2 both_red_green_blue2 0
-vboth_red_green_blue3 blue3 both_red_green_blue3 0
-vboth_red_green_blue4 blue4 both_red_green_blue4 0
-xboth_red_green both_red_green_red0 both_red_green_red1 both_red_green_red2 both_red_green_red3 both_red_green_red4 both_red_green_green0 both_red_green_green1 both_red_green_green2 both_red_green_green3 both_red_green_green4 both_red_green_blue0 both_red_green_blue1 both_red_green_blue2 both_red_green_blue3 both_red_green_blue4
-+ vddl vddl 0 vdda both_red_green_vref0 both_red_green_vref1 both_red_green_vref2 both_red_green_vref3 both_red_green_vref4 vdda vddl 0 gamma_mux
-vboth_green_blue_red0 red0 both_green_blue_red0 0
-vboth_green_blue_red1 red1 both_green_blue_red1 0
-vboth_green_blue_red2 red2 both_green_blue_red2 0
-vboth_green_blue_red3 red3 both_green_blue_red3 0
-vboth_green_blue_red4 red4 both_green_blue_red4 0
-vboth_green_blue_green0 green0 both_green_blue_green0 0
-vboth_green_blue_green1 green1 both_green_blue_green1 0
-vboth_green_blue_green2 green2 both_green_blue_green2 0
-vboth_green_blue_green3 green3 both_green_blue_green3 0
-vboth_green_blue_green4 green4 both_green_blue_green4 0
-vboth_green_blue_blue0 blue0 both_green_blue_blue0 0
-vboth_green_blue_blue1 blue1 both_green_blue_blue1 0
-vboth_green_blue_blue2 blue2 both_green_blue_blue2 0
-vboth_green_blue_blue3 blue3 both_green_blue_blue3 0
-vboth_green_blue_blue4 blue4 both_green_blue_blue4 0
-xboth_green_blue both_green_blue_red0 both_green_blue_red1 both_green_blue_red2 both_green_blue_red3 both_green_blue_red4 both_green_blue_green0 both_green_blue_green1 both_green_blue_green2 both_green_blue_green3 both_green_blue_green4 both_green_blue_blue0 both_green_blue_blue1 both_green_blue_blue2 both_green_blue_blue3 both_green_blue_blue4
-+ 0 vddl vddl vdda both_green_blue_vref0 both_green_blue_vref1 both_green_blue_vref2 both_green_blue_vref3 both_green_blue_vref4 vdda vddl 0 gamma_mux
-vboth_red_blue_red0 red0 both_red_blue_red0 0
-vboth_red_blue_red1 red1 both_red_blue_red1 0
-vboth_red_blue_red2 red2 both_red_blue_red2 0
-vboth_red_blue_red3 red3 both_red_blue_red3 0
-vboth_red_blue_red4 red4 both_red_blue_red4 0
-vboth_red_blue_green0 green0 both_red_blue_green0 0
-vboth_red_blue_green1 green1 both_red_blue_green1 0
-vboth_red_blue_green2 green2 both_red_blue_green2 0
-vboth_red_blue_green3 green3 both_red_blue_green3 0
-vboth_red_blue_green4 green4 both_red_blue_green4 0
-vboth_red_blue_blue0 blue0 both_red_blue_blue0 0
-vboth_red_blue_blue1 blue1 both_red_blue_blue1 0
-vboth_red_blue_blue2 blue2 both_red_blue_blue2 0
-vboth_red_blue_blue3 blue3 both_red_blue_blue3 0
-vboth_red_blue_blue4 blue4 both_red_blue_blue4 0
-xboth_red_blue both_red_blue_red0 both_red_blue_red1 both_red_blue_red2 both_red_blue_red3 both_red_blue_red4 both_red_blue_green0 both_red_blue_green1 both_red_blue_green2 both_red_blue_green3 both_red_blue_green4 both_red_blue_blue0 both_red_blue_blue1 both_red_blue_blue2 both_red_blue_blue3 both_red_blue_blue4
-+ vddl 0 vddl vdda both_red_blue_vref0 both_red_blue_vref1 both_red_blue_vref2 both_red_blue_vref3 both_red_blue_vref4 vdda vddl 0 gamma_mux
-vboth_three_red0 red0 both_three_red0 0
-vboth_three_red1 red1 both_three_red1 0
-vboth_three_red2 red2 both_three_red2 0
-vboth_three_red3 red3 both_three_red3 0
-vboth_three_red4 red4 both_three_red4 0
-vboth_three_green0 green0 both_three_green0 0
-vboth_three_green1 green1 both_three_green1 0
-vboth_three_green2 green2 both_three_green2 0
-vboth_three_green3 green3 both_three_green3 0
-vboth_three_green4 green4 both_three_green4 0
-vboth_three_blue0 blue0 both_three_blue0 0
-vboth_three_blue1 blue1 both_three_blue1 0
-vboth_three_blue2 blue2 both_three_blue2 0
-vboth_three_blue3 blue3 both_three_blue3 0
-vboth_three_blue4 blue4 both_three_blue4 0
-xboth_three both_three_red0 both_three_red1 both_three_red2 both_three_red3 both_three_red4 both_three_green0 both_three_green1 both_three_green2 both_three_green3 both_three_green4 both_three_blue0 both_three_blue1 both_three_blue2 both_three_blue3 both_three_blue4
-+ vddl vddl vddl vdda both_three_vref0 both_three_vref1 both_three_vref2 both_three_vref3 both_three_vref4 vdda vddl 0 gamma_mux
-
-* on-resistance
-* one copy for each set, held on, with its five lines on probe_line and all its sources 5 mV below. The
-* held set's sources return through ammeters.
-vprobe probe_line 0 1.9
-vdrop probe_line probe_src 5m
-vheld_red0 held_red0 probe_src 0
-vheld_red1 held_red1 probe_src 0
-vheld_red2 held_red2 probe_src 0
-vheld_red3 held_red3 probe_src 0
-vheld_red4 held_red4 probe_src 0
-vheld_green0 held_green0 probe_src 0
-vheld_green1 held_green1 probe_src 0
-vheld_green2 held_green2 probe_src 0
-vheld_green3 held_green3 probe_src 0
-vheld_green4 held_green4 probe_src 0
-vheld_blue0 held_blue0 probe_src 0
-vheld_blue1 held_blue1 probe_src 0
-vheld_blue2 held_blue2 probe_src 0
-vheld_blue3 held_blue3 probe_src 0
-vheld_blue4 held_blue4 probe_src 0
-xon_red held_red0 held_red1 held_red2 held_red3 held_red4 probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src
-+ vddl 0 0 vdda probe_line probe_line probe_line probe_line probe_line vdda vddl 0 gamma_mux
-xon_green probe_src probe_src probe_src probe_src probe_src held_green0 held_green1 held_green2 held_green3 held_green4 probe_src probe_src probe_src probe_src probe_src
-+ 0 vddl 0 vdda probe_line probe_line probe_line probe_line probe_line vdda vddl 0 gamma_mux
-xon_blue probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src held_blue0 held_blue1 held_blue2 held_blue3 held_blue4
-+ 0 0 vddl vdda probe_line probe_line probe_line probe_line probe_line vdda vddl 0 gamma_mux
-
 .control
 set num_threads=1
 set rndseed=1
@@ -262,24 +73,6 @@ set numdgt=9
 save set_red set_green set_blue vref0 vref1 vref2 vref3 vref4 far0 far1 far2 far3 far4
 save xmux.on_red xmux.on_red_b xmux.on_green xmux.on_green_b xmux.on_blue xmux.on_blue_b
 save red0 red1 red2 red3 red4 green0 green1 green2 green3 green4 blue0 blue1 blue2 blue3 blue4
-save voff_red_red0#branch voff_red_red1#branch voff_red_red2#branch voff_red_red3#branch voff_red_red4#branch voff_red_green0#branch voff_red_green1#branch voff_red_green2#branch voff_red_green3#branch voff_red_green4#branch voff_red_blue0#branch voff_red_blue1#branch voff_red_blue2#branch voff_red_blue3#branch voff_red_blue4#branch
-save voff_green_red0#branch voff_green_red1#branch voff_green_red2#branch voff_green_red3#branch voff_green_red4#branch voff_green_green0#branch voff_green_green1#branch voff_green_green2#branch voff_green_green3#branch voff_green_green4#branch voff_green_blue0#branch voff_green_blue1#branch voff_green_blue2#branch voff_green_blue3#branch voff_green_blue4#branch
-save voff_blue_red0#branch voff_blue_red1#branch voff_blue_red2#branch voff_blue_red3#branch voff_blue_red4#branch voff_blue_green0#branch voff_blue_green1#branch voff_blue_green2#branch voff_blue_green3#branch voff_blue_green4#branch voff_blue_blue0#branch voff_blue_blue1#branch voff_blue_blue2#branch voff_blue_blue3#branch voff_blue_blue4#branch
-save voff_all_red0#branch voff_all_red1#branch voff_all_red2#branch voff_all_red3#branch voff_all_red4#branch voff_all_green0#branch voff_all_green1#branch voff_all_green2#branch voff_all_green3#branch voff_all_green4#branch voff_all_blue0#branch voff_all_blue1#branch voff_all_blue2#branch voff_all_blue3#branch voff_all_blue4#branch
-save vdda xoff_red.q_red xoff_red.q_green xoff_red.q_blue xoff_green.q_red xoff_green.q_green xoff_green.q_blue
-save xoff_blue.q_red xoff_blue.q_green xoff_blue.q_blue xoff_all.q_red xoff_all.q_green xoff_all.q_blue
-save probe_line probe_src
-save vboth_red_green_red0#branch vboth_red_green_red1#branch vboth_red_green_red2#branch vboth_red_green_red3#branch vboth_red_green_red4#branch vboth_red_green_green0#branch vboth_red_green_green1#branch vboth_red_green_green2#branch vboth_red_green_green3#branch vboth_red_green_green4#branch vboth_red_green_blue0#branch vboth_red_green_blue1#branch vboth_red_green_blue2#branch vboth_red_green_blue3#branch vboth_red_green_blue4#branch
-save xboth_red_green.q_red xboth_red_green.q_green xboth_red_green.q_blue
-save vboth_green_blue_red0#branch vboth_green_blue_red1#branch vboth_green_blue_red2#branch vboth_green_blue_red3#branch vboth_green_blue_red4#branch vboth_green_blue_green0#branch vboth_green_blue_green1#branch vboth_green_blue_green2#branch vboth_green_blue_green3#branch vboth_green_blue_green4#branch vboth_green_blue_blue0#branch vboth_green_blue_blue1#branch vboth_green_blue_blue2#branch vboth_green_blue_blue3#branch vboth_green_blue_blue4#branch
-save xboth_green_blue.q_red xboth_green_blue.q_green xboth_green_blue.q_blue
-save vboth_red_blue_red0#branch vboth_red_blue_red1#branch vboth_red_blue_red2#branch vboth_red_blue_red3#branch vboth_red_blue_red4#branch vboth_red_blue_green0#branch vboth_red_blue_green1#branch vboth_red_blue_green2#branch vboth_red_blue_green3#branch vboth_red_blue_green4#branch vboth_red_blue_blue0#branch vboth_red_blue_blue1#branch vboth_red_blue_blue2#branch vboth_red_blue_blue3#branch vboth_red_blue_blue4#branch
-save xboth_red_blue.q_red xboth_red_blue.q_green xboth_red_blue.q_blue
-save vboth_three_red0#branch vboth_three_red1#branch vboth_three_red2#branch vboth_three_red3#branch vboth_three_red4#branch vboth_three_green0#branch vboth_three_green1#branch vboth_three_green2#branch vboth_three_green3#branch vboth_three_green4#branch vboth_three_blue0#branch vboth_three_blue1#branch vboth_three_blue2#branch vboth_three_blue3#branch vboth_three_blue4#branch
-save xboth_three.q_red xboth_three.q_green xboth_three.q_blue
-save vheld_red0#branch vheld_red1#branch vheld_red2#branch vheld_red3#branch vheld_red4#branch
-save vheld_green0#branch vheld_green1#branch vheld_green2#branch vheld_green3#branch vheld_green4#branch
-save vheld_blue0#branch vheld_blue1#branch vheld_blue2#branch vheld_blue3#branch vheld_blue4#branch
 
 * levels as the sources hold them
 op
@@ -292,43 +85,6 @@ foreach colour red green blue
   end
   let s = s + 1
 end
-
-* enable low
-* every source current of each disabled copy, beside the latch states that the copy holds
-echo "red green blue set line current" > gamma_mux_leak.txt
-foreach case red green blue all
-  let red_on = v(xoff_{$case}.q_red) gt v(vdda) / 2
-  let green_on = v(xoff_{$case}.q_green) gt v(vdda) / 2
-  let blue_on = v(xoff_{$case}.q_blue) gt v(vdda) / 2
-  let s = 0
-  foreach colour red green blue
-    foreach line 0 1 2 3 4
-      let current = i(voff_{$case}_$colour$line)
-      echo "$&red_on $&green_on $&blue_on $&s $line $&current" >> gamma_mux_leak.txt
-    end
-    let s = s + 1
-  end
-end
-
-* two selects at once
-echo "red green blue set line current" > gamma_mux_interlock.txt
-foreach case red_green green_blue red_blue three
-  let red_on = v(xboth_{$case}.q_red) gt v(vdda) / 2
-  let green_on = v(xboth_{$case}.q_green) gt v(vdda) / 2
-  let blue_on = v(xboth_{$case}.q_blue) gt v(vdda) / 2
-  let s = 0
-  foreach colour red green blue
-    foreach line 0 1 2 3 4
-      let current = i(vboth_{$case}_$colour$line)
-      echo "$&red_on $&green_on $&blue_on $&s $line $&current" >> gamma_mux_interlock.txt
-    end
-    let s = s + 1
-  end
-end
-
-* on-resistance over the line's range, 10 mV steps
-dc vprobe 0.9 2.9 10m
-wrdata gamma_mux_on.txt v(probe_line) v(probe_src) i(vheld_red0) i(vheld_red1) i(vheld_red2) i(vheld_red3) i(vheld_red4) i(vheld_green0) i(vheld_green1) i(vheld_green2) i(vheld_green3) i(vheld_green4) i(vheld_blue0) i(vheld_blue1) i(vheld_blue2) i(vheld_blue3) i(vheld_blue4)
 
 * set changes
 * a switch counts as conducting while its nmos gate stands above the lower of its two terminals or its

@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 from meas.data import read_columns, read_table, report, run_dir, sample
@@ -165,16 +167,28 @@ def interlock_figures(table):
     return {"interlock_leak_ua": 1e6 * float(np.max(np.abs(table["current"])))}
 
 
-def main():
-    folder = run_dir()
+def switching_figures(folder):
     levels = levels_by_set(read_table(folder / "gamma_mux_levels.txt", LEVEL_COLUMNS))
-    figures = on_figures(read_columns(folder / "gamma_mux_on.txt", ON_COLUMNS))
     waves = read_columns(folder / "gamma_mux_waves.txt", WAVE_COLUMNS)
-    figures.update(overlap_figures(waves, levels))
-    figures.update(settle_figures(waves, levels))
+    return {**overlap_figures(waves, levels), **settle_figures(waves, levels)}
+
+
+def switch_figures(folder):
+    figures = on_figures(read_columns(folder / "gamma_mux_on.txt", ON_COLUMNS))
     figures.update(leak_figures(read_table(folder / "gamma_mux_leak.txt", LEAK_COLUMNS)))
     figures.update(interlock_figures(read_table(folder / "gamma_mux_interlock.txt", LEAK_COLUMNS)))
-    for name, value in figures.items():
+    return figures
+
+
+# the set changes deck, and the deck of the switches' dc cases
+DECKS = {"switching": switching_figures, "dc": switch_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in DECKS:
+        raise SystemExit(f"usage: python3 -m meas.gamma_mux {{{','.join(DECKS)}}}")
+    for name, value in DECKS[argv[0]](run_dir()).items():
         report(name, value)
 
 

@@ -181,10 +181,16 @@ def test_missing_file_fails(tmp_path):
         read_table(tmp_path / "gamma_mux_leak.txt", gamma_mux.LEAK_COLUMNS)
 
 
-def test_main_without_run_folder_fails(monkeypatch, tmp_path):
+@pytest.mark.parametrize("deck", ["switching", "dc"])
+def test_main_without_run_folder_fails(monkeypatch, tmp_path, deck):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(FileNotFoundError):
-        gamma_mux.main()
+        gamma_mux.main([deck])
+
+
+def test_main_needs_its_deck():
+    with pytest.raises(SystemExit):
+        gamma_mux.main(["both"])
 
 
 def interlock_table(cases=((1, 1, 0), (0, 1, 1), (1, 0, 1), (1, 1, 1)), current=-5e-12):
