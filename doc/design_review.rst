@@ -265,7 +265,8 @@ names the part of the work that will bring the cover.
        mode is registered there; gamma_mux opens a set only while its select is the only one high.
      - logic bench with VSYNC at counts 10, 150 and 270 of line 240 and the break-before-make checked
        at every change; colour bench at every corner (colour_first_line_error, the first line after
-       each of nine set changes); gamma_mux bench (gamma_mux_overlap, gamma_mux_settling).
+       each of nine set changes); gamma_mux benches (gamma_mux_overlap, gamma_mux_settling,
+       gamma_mux_interlock) and the planted fault mux_interlock_removed.
    * - 29
      - A free-running colour counter stays wrong for ever after a reset mid colour frame or a lost
        VSYNC.
@@ -301,8 +302,8 @@ droop bench (9), the loop bench with preset_loop_phase_margin (10, 20, and the m
 bench (1), the array_transfer bench (23, 26), the flow bench with flow_power_committed (24), the logic
 bench around the channel model in both modes, 29405 checks with no failure and no unknown output after
 reset (6, 7, 11, 12, 14, 27, 28, 29), the colour bench, 4.39, 4.76 and 7.73 mV at slow, tt and fast on
-the first line after each of nine set changes (28), the gamma_mux bench, 33.92 ohm at slow and no
-overlap of two sets (28), the model bench's colour_dc_drive, 2.369 mV, with every sub-frame lit under
+the first line after each of nine set changes (28), the gamma_mux benches, 33.92 ohm at slow, no
+overlap of two sets and no current between sets with two selects high (28), the model bench's colour_dc_drive, 2.369 mV, with every sub-frame lit under
 its own colour (27), and the drawn benches' width rows of the three strip blocks, 39.66, 37.2 and 26.0
 um (21).
 The powerup bench (8) met powerup_phase_overlap, powerup_phases_off, powerup_peak_vdda, powerup_peak_vddl
@@ -314,7 +315,8 @@ DAC's dac_bit_weights (25) was met at tt (0.065 %) and not at slow and fast (0.6
 it stands in signoff/pending after three recorded trims (note on the drawn DAC's bit weights). The
 phases stay off with enable low, which is the failing case of finding 8, and the row_phases_ungated
 fault is caught. The planted faults transfer_pmos_gate_xf, row_phases_ungated, write_pmos_on_read_line,
-inversion_out_of_step, sink_boost_switch_phase and light_from_write_colour (27) were caught. In the pixel's configuration DRC, LVS,
+inversion_out_of_step, sink_boost_switch_phase, light_from_write_colour (27) and mux_interlock_removed
+(28) were caught. In the pixel's configuration DRC, LVS,
 the pixel_switch_error row (16), the drawn bench's tile_open_area and pixel_stray_nets rows (22 and the
 minor row) and the planted faults follower_well_tap_vss (17), shield_cut_past_electrode (22) and
 stray_line_beside_nsink passed; in the column amplifier's, DRC, LVS, amp_loop_phase_margin and

@@ -42,11 +42,13 @@ the sequencer lights each sub-frame under the colour that it was written with.
 
 ## Results
 
-Every figure below is from one run: `bash .ci/run` on a clean clone of commit bc436f9, started
-2026-12-24 06:46 UTC, with an empty HOME, on 8 cores (signoff 1.6c, ngspice 45, Icarus Verilog 13.0,
-OpenROAD 26Q2), exit 0. `time bash .ci/run` gave real 26 min 51 s, user 150 min 12 s and sys 1 min 35 s:
-151.8 minutes of user plus sys, within the 180 that keep a 2-core machine inside CI's 120 minutes (note
-on CI time; no 2-core run was made). The commits after bc436f9 change only documents. Its verdicts:
+Every figure below is from one run: `bash .ci/run` on a clean clone of commit 244a7b4, started
+2026-12-24 07:57 UTC, with an empty HOME, on 8 cores (signoff 1.6c, ngspice 45, Icarus Verilog 13.0,
+OpenROAD 26Q2), exit 0. `time bash .ci/run` gave real 30 min 40 s, user 176 min 34 s and sys 1 min 45 s:
+178.3 minutes of user plus sys, just within the 180 that keep a 2-core machine inside CI's 120 minutes.
+The run of bc436f9, which lacked only the multiplexer's interlock row and fault, took 151.8 minutes,
+and the same work has varied by up to a sixth between runs here (note on CI time; no 2-core run was
+made). The commits after 244a7b4 change only documents. Its verdicts:
 SIGNOFF PASS for signoff/column_amp.toml, signoff/pixel.toml and signoff/segment_selector.toml, and
 SIGNOFF OPEN, which is not signed off, for signoff/iseline.toml (36 of its 37 rows met) and
 signoff/c2c_dac.toml (dac_bit_weights met at tt only). Each open row, powerup_peak_vddp and
@@ -93,6 +95,7 @@ every row at every corner, the supply currents, the model's fitted parameters an
 | gamma_mux_overlap: two sets conducting together (project row) | 0 ns | schematic | 0 ns | 0 ns | 0 ns |
 | gamma_mux_settling: 640 pF line 1 us after a set change (project row) | at most 1 mV | schematic | 0.0001 mV | 0.0002 mV | 0.0001 mV |
 | gamma_mux_enable_low_leak: any set's source with enable low (project row) | at most 0.01 uA | schematic | 6.3 pA | 8.5 pA | 24 pA |
+| gamma_mux_interlock: any set's source with two or three selects high (project row) | at most 0.01 uA | schematic | 6.3 pA | 8.5 pA | 24 pA |
 | amp_loop_phase_margin (column amplifier's row) | at least 55 deg | layout | 85.17 deg | 80.02 deg | 72.82 deg |
 | amp_strip_width: drawn width of the amplifier (its row) | at most 40 um | layout | | 39.66 um | |
 | dac_bit_weights (DAC's row): **met at tt only, pending** | at most 0.2 % | layout | 0.667 % | 0.065 % | 0.800 % |
@@ -174,8 +177,9 @@ drive of the liquid crystal (the mean of electrode minus VCOM over the two sub-f
 Planted faults, each a patch under tests/faults/ that signoff applies to a copy of the project:
 transfer_pmos_gate_xf (droop), row_phases_ungated (powerup_phases_off), write_pmos_on_read_line
 (model_agreement), inversion_out_of_step (logic_bench), sink_boost_switch_phase
-(array_nsink_settling) and light_from_write_colour (logic_bench, the lights taken from the write
-colour rather than the display colour) in the channel's configuration, and follower_well_tap_vss (LVS),
+(array_nsink_settling), light_from_write_colour (logic_bench, the lights taken from the write colour
+rather than the display colour) and mux_interlock_removed (gamma_mux_interlock, red and green opened
+on their own selects) in the channel's configuration, and follower_well_tap_vss (LVS),
 shield_cut_past_electrode (tile_open_area) and stray_line_beside_nsink (pixel_stray_nets) in the
 pixel's. Each was caught in that run. One more patch, live_sink_replica_bias, is a listed miss in
 tests/faults/misses.md: the live row's sink line serves program and transfer alike, so the follower
@@ -261,7 +265,7 @@ each (4 min 3 s at tt in the CI run above, from its deck's files' times), and th
 alone at the three corners:
 
     make && signoff sim signoff/iseline.toml colour --corner tt
-    make && signoff sim signoff/iseline.toml gamma_mux -j 3
+    make && signoff sim signoff/iseline.toml gamma_mux gamma_mux_dc -j 3
 
 The drawn DAC alone: DRC, LVS, its bit weights at the three corners and its drawn width (each block's
 configuration in signoff/ runs the same way):

@@ -78,6 +78,8 @@ settle's error_mv from 0.2258 to 0.383 and powerup's first_code_error_mv from 4.
 | 6ce1da5 (the strip's blocks drawn, the DAC's and the selector's configurations added) | 27 min 36 s | 142 min 54 s | 1 min 35 s | 144 min 29 s | column_amp, pixel and segment_selector PASS, iseline OPEN (powerup_peak_vddp pending), c2c_dac OPEN (dac_bit_weights pending) |
 | 290280b (6ce1da5 with the measurements' worst-value helper shared and the DAC's weight decks on one stimulus file) | 28 min 29 s | 144 min 7 s | 1 min 34 s | 145 min 41 s | the same, every row's figure the same as 6ce1da5's |
 | bc436f9 (the field-sequential mode: the colour bench at three corners, the gamma_mux bench, the longer logic bench and its fault, the multiplexer's share in every channel deck) | 26 min 51 s | 150 min 12 s | 1 min 35 s | 151 min 47 s | the same verdicts, 37 rows in the channel's configuration |
+| 10184a3 (bc436f9 with the multiplexer's interlock copies and the fault mux_interlock_removed in one deck) | 29 min 18 s | 176 min 18 s | 1 min 45 s | 178 min 3 s | the same verdicts, 38 rows in the channel's configuration |
+| 244a7b4 (the multiplexer's set changes and dc cases in two decks, so the fault reruns the dc deck alone) | 30 min 40 s | 176 min 34 s | 1 min 45 s | 178 min 19 s | the same, every row's figure the same as 10184a3's |
 
 The runs of 9cba0ae, 585bba0 and 0bfdbe0 did the same work and differ in CPU time by up to a fifth; the
 machine's load beside them was not recorded, so that spread has no measured cause here. The run of 9cba0ae is within the 180 minutes of user plus sys that keep a 2-core machine inside CI's
@@ -94,3 +96,11 @@ In the run of bc436f9 the colour deck took 4 min 3 s to 4 min 17 s a corner and 
 55 s at tt (from its files' times, beside the other decks), and the channel's faults check 451 s. The
 whole multiplexer in every channel deck would have cost about a third more of each deck's time (note
 on the reference share's bench time), so the channel decks carry its share as switches instead.
+
+The runs of 10184a3 and 244a7b4 took about 26 minutes of user time more than bc436f9's, although the
+work that they added is about 10 minutes (the interlock copies in the transient and three reruns of
+it in the fault) and 244a7b4 took most of it back. The settle deck alone at tt took 5 min 14 s of user
+time at 06:40 UTC and 4 min 33 s at 08:47 UTC on the same files, so a run's user time here moves with
+the machine's state by a sixth or more. The whole run stands at 178.3 minutes against the 180 allowed,
+with no margin for that spread; the mismatch samples, the model bench with its fault's rerun, and the
+channel decks at three corners carry most of it.
