@@ -291,7 +291,7 @@ names the part of the work that will bring the cover.
      - loop bench (amp_loop_phase_margin, preset_loop_phase_margin) and column_cap rows on the new
        netlist; row pixel_stray_nets (at most 0 nets without a pin) in the drawn bench.
 
-Status of the covers in the CI run of commit bc436f9 (started 2026-12-24 06:46 UTC, `bash .ci/run` on a
+Status of the covers in the CI run of commit 244a7b4 (started 2026-12-24 07:57 UTC, `bash .ci/run` on a
 clean clone, exit 0), with the segment selector, the C-2C DAC, column_amp and the pixel extracted from
 their layouts: SIGNOFF PASS for the column amplifier's, the selector's and the pixel's configurations,
 SIGNOFF OPEN for the channel's and the DAC's, whose failing rows stand in signoff/pending. Run there and
