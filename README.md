@@ -50,7 +50,7 @@ The run of bc436f9, which lacked only the multiplexer's interlock row and fault,
 and the same work has varied by up to a sixth between runs here (note on CI time; no 2-core run was
 made). The commits after 244a7b4 change only documents. Its verdicts:
 SIGNOFF PASS for signoff/column_amp.toml, signoff/pixel.toml and signoff/segment_selector.toml, and
-SIGNOFF OPEN, which is not signed off, for signoff/iseline.toml (36 of its 37 rows met) and
+SIGNOFF OPEN, which is not signed off, for signoff/iseline.toml (37 of its 38 rows met) and
 signoff/c2c_dac.toml (dac_bit_weights met at tt only). Each open row, powerup_peak_vddp and
 dac_bit_weights, is a row of the project's own and stands in signoff/pending with its best figure after
 three recorded attempts (below). Every row of the specification is met at every corner that it names,
