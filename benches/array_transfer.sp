@@ -1,5 +1,6 @@
 iseline-column standing for its array at transfer: a flat field swung full scale both ways
 .include benches/channel.spice
+.include benches/sequencer_core.spice
 .param t0=20u frame=44.8u tr=2n
 
 * common supply impedance of the array, package and on-chip bus, on vddp and on vss alike. The package
@@ -44,10 +45,6 @@ cbias ibias vss 1p
 venable enable_s 0 pwl(0 0 0.5u 0 {0.5u+20n} {vdd})
 renable enable_s enable 1k
 cenable enable 0 50f
-
-* pixel clock, 16 MHz, a logic-level source into the sequencer
-aclock 0 pclk pixel_clock
-.model pixel_clock d_osc cntl_array=[-1 1] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n
 
 * logic inputs through 1 kohm
 vrstn rst_n_s 0 pwl(0 0 1u 0 {1u+tr} {vddl})
@@ -136,10 +133,12 @@ xrest_off_4 rest_4 xchan.xbias.sk_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w={rest
 crest_wire_4 rest_4 vss {rest_sinks*6.07f}
 xrest_sink_4 rest_fs rest_4 rest_vss rest_vss sky130_fd_pr__nfet_g5v0d10v5 w={rest_sinks*0.42} l=4 nf={rest_sinks} ad={rest_sinks*0.1218} as={rest_sinks*0.1218} pd={rest_sinks*1.42} ps={rest_sinks*1.42}
 
+* trtol 2, as in the codes bench, and a 200 ns step
+.option trtol=2
 .control
 set num_threads=1
 save electrode vcom vss xchan.xcol.nsink_far xchan.xcol.vss_8 rest_4 xchan.xcol.vddp_8 xchan.xcol.xpixel.c1 xchan.xcol.xload_1.c1 xchan.xcol.xload_8.c1 xchan.xbias.sk xchan.xf xchan.rd
-tran 10n 155u 0 40n
+tran 10n 155u 0 200n
 echo "frame electrode vcom" > array_frames.txt
 let k = 0
 while k < 3

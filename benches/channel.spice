@@ -8,7 +8,7 @@
 
 xseq pclk hsync vsync rst_n code0 code1 code2 code3 vbp0 vbp1 vbp2 vbp3 mode colour0 colour1
 + sel0_l sel1_l sel2_l sel3_l b0_l b1_l b2_l rst_l fbrep_l fbsen_l pre_l wr_l rd_l xf_l sink_l pol
-+ set_red set_green set_blue light_red light_green light_blue vddl_sequencer vss sequencer_cosim
++ set_red set_green set_blue light_red light_green light_blue vddl_sequencer vss sequencer
 
 xbias ibias enable sel0_l sel1_l sel2_l sel3_l b0_l b1_l b2_l rst_l fbrep_l fbsen_l pre_l wr_l rd_l xf_l sink_l
 + sel0 sel1 sel2 sel3 sel0_b sel1_b sel2_b sel3_b b0 b1 b2 b0_b b1_b b2_b rst rst_b

@@ -1,5 +1,6 @@
 iseline-column, seventeen one-line frames through every level
 .include benches/channel.spice
+.include benches/sequencer_core.spice
 .param t0=20u frame=44.8u tr=2n
 .include benches/stimulus.spice
 
@@ -33,11 +34,11 @@ vcode2 code2_s 0 pwl(0 0
 + {t0+9*frame-5u} 0 {t0+9*frame-5u+tr} {vddl})
 vcode3 code3_s 0 0
 
-* the xspice bridges of the sequencer cut trtol to 1 for the whole circuit; 2 keeps every electrode
-* figure within 0.03 mV of the 10 ns, trtol 1 run at tt and takes a fifth fewer steps
+* trtol 2 keeps every electrode figure within 0.03 mV of a 10 ns, trtol 1 run at tt. A 200 ns step
+* leaves the power windows' averages tens of nA off, so the step stays at 40 ns.
+.option trtol=2
 .control
 set num_threads=1
-set xtrtol=2
 save electrode vcom xchan.vdac xchan.write xchan.sense vdda#branch vddl#branch vddp#branch v.xchan.xcol.vfollow#branch
 save v.xchan.vprobe_selector#branch v.xchan.vprobe_dac#branch v.xchan.vprobe_amplifier#branch
 + v.xchan.vprobe_code#branch v.xchan.vprobe_shared#branch v.xchan.vprobe_bias_leg#branch vprobe_reference#branch

@@ -1,5 +1,6 @@
 iseline-column, field-sequential sub-frames with a set change before every line
 .include benches/channel.spice
+.include benches/sequencer_core.spice
 .param t0=20u frame=44.8u tr=2n
 .include benches/stimulus.spice
 
@@ -31,12 +32,12 @@ vcode1 code1_s 0 pwl(0 0
 vcode2 code2_s 0 0
 vcode3 code3_s 0 pwl(0 0 {t0+8*frame-5u} 0 {t0+8*frame-5u+tr} {vddl})
 
-* the xspice bridges of the sequencer cut trtol to 1 for the whole circuit, as in the codes bench
+* trtol 2, as in the codes bench, and a 200 ns step
+.option trtol=2
 .control
 set num_threads=1
-set xtrtol=2
 save electrode vcom vref0 vref4 set_red set_green set_blue
-tran 10n 428u 0 40n
+tran 10n 422.5u 0 200n
 echo "frame electrode vcom vref0_writeoff vref4_writeoff red_writeoff green_writeoff blue_writeoff" > colour.txt
 let k = 0
 while k < 9

@@ -1,4 +1,4 @@
-gamma set multiplexer's switches: on-resistance, leakage with enable low and two selects at once
+gamma set multiplexer's switches: leakage with enable low and with two selects at once
 
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
@@ -152,33 +152,6 @@ vboth_three_blue4 blue4 both_three_blue4 0
 xboth_three both_three_red0 both_three_red1 both_three_red2 both_three_red3 both_three_red4 both_three_green0 both_three_green1 both_three_green2 both_three_green3 both_three_green4 both_three_blue0 both_three_blue1 both_three_blue2 both_three_blue3 both_three_blue4
 + vddl vddl vddl vdda both_three_vref0 both_three_vref1 both_three_vref2 both_three_vref3 both_three_vref4 vdda vddl 0 gamma_mux
 
-* on-resistance
-* one copy for each set, held on, with its five lines on probe_line and all its sources 5 mV below. The
-* held set's sources return through ammeters.
-vprobe probe_line 0 1.9
-vdrop probe_line probe_src 5m
-vheld_red0 held_red0 probe_src 0
-vheld_red1 held_red1 probe_src 0
-vheld_red2 held_red2 probe_src 0
-vheld_red3 held_red3 probe_src 0
-vheld_red4 held_red4 probe_src 0
-vheld_green0 held_green0 probe_src 0
-vheld_green1 held_green1 probe_src 0
-vheld_green2 held_green2 probe_src 0
-vheld_green3 held_green3 probe_src 0
-vheld_green4 held_green4 probe_src 0
-vheld_blue0 held_blue0 probe_src 0
-vheld_blue1 held_blue1 probe_src 0
-vheld_blue2 held_blue2 probe_src 0
-vheld_blue3 held_blue3 probe_src 0
-vheld_blue4 held_blue4 probe_src 0
-xon_red held_red0 held_red1 held_red2 held_red3 held_red4 probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src
-+ vddl 0 0 vdda probe_line probe_line probe_line probe_line probe_line vdda vddl 0 gamma_mux
-xon_green probe_src probe_src probe_src probe_src probe_src held_green0 held_green1 held_green2 held_green3 held_green4 probe_src probe_src probe_src probe_src probe_src
-+ 0 vddl 0 vdda probe_line probe_line probe_line probe_line probe_line vdda vddl 0 gamma_mux
-xon_blue probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src probe_src held_blue0 held_blue1 held_blue2 held_blue3 held_blue4
-+ 0 0 vddl vdda probe_line probe_line probe_line probe_line probe_line vdda vddl 0 gamma_mux
-
 .control
 set num_threads=1
 set rndseed=1
@@ -189,7 +162,6 @@ save voff_blue_red0#branch voff_blue_red1#branch voff_blue_red2#branch voff_blue
 save voff_all_red0#branch voff_all_red1#branch voff_all_red2#branch voff_all_red3#branch voff_all_red4#branch voff_all_green0#branch voff_all_green1#branch voff_all_green2#branch voff_all_green3#branch voff_all_green4#branch voff_all_blue0#branch voff_all_blue1#branch voff_all_blue2#branch voff_all_blue3#branch voff_all_blue4#branch
 save vdda xoff_red.q_red xoff_red.q_green xoff_red.q_blue xoff_green.q_red xoff_green.q_green xoff_green.q_blue
 save xoff_blue.q_red xoff_blue.q_green xoff_blue.q_blue xoff_all.q_red xoff_all.q_green xoff_all.q_blue
-save probe_line probe_src
 save vboth_red_green_red0#branch vboth_red_green_red1#branch vboth_red_green_red2#branch vboth_red_green_red3#branch vboth_red_green_red4#branch vboth_red_green_green0#branch vboth_red_green_green1#branch vboth_red_green_green2#branch vboth_red_green_green3#branch vboth_red_green_green4#branch vboth_red_green_blue0#branch vboth_red_green_blue1#branch vboth_red_green_blue2#branch vboth_red_green_blue3#branch vboth_red_green_blue4#branch
 save xboth_red_green.q_red xboth_red_green.q_green xboth_red_green.q_blue
 save vboth_green_blue_red0#branch vboth_green_blue_red1#branch vboth_green_blue_red2#branch vboth_green_blue_red3#branch vboth_green_blue_red4#branch vboth_green_blue_green0#branch vboth_green_blue_green1#branch vboth_green_blue_green2#branch vboth_green_blue_green3#branch vboth_green_blue_green4#branch vboth_green_blue_blue0#branch vboth_green_blue_blue1#branch vboth_green_blue_blue2#branch vboth_green_blue_blue3#branch vboth_green_blue_blue4#branch
@@ -198,9 +170,6 @@ save vboth_red_blue_red0#branch vboth_red_blue_red1#branch vboth_red_blue_red2#b
 save xboth_red_blue.q_red xboth_red_blue.q_green xboth_red_blue.q_blue
 save vboth_three_red0#branch vboth_three_red1#branch vboth_three_red2#branch vboth_three_red3#branch vboth_three_red4#branch vboth_three_green0#branch vboth_three_green1#branch vboth_three_green2#branch vboth_three_green3#branch vboth_three_green4#branch vboth_three_blue0#branch vboth_three_blue1#branch vboth_three_blue2#branch vboth_three_blue3#branch vboth_three_blue4#branch
 save xboth_three.q_red xboth_three.q_green xboth_three.q_blue
-save vheld_red0#branch vheld_red1#branch vheld_red2#branch vheld_red3#branch vheld_red4#branch
-save vheld_green0#branch vheld_green1#branch vheld_green2#branch vheld_green3#branch vheld_green4#branch
-save vheld_blue0#branch vheld_blue1#branch vheld_blue2#branch vheld_blue3#branch vheld_blue4#branch
 
 op
 * enable low
@@ -235,10 +204,6 @@ foreach case red_green green_blue red_blue three
     let s = s + 1
   end
 end
-
-* on-resistance over the line's range, 10 mV steps
-dc vprobe 0.9 2.9 10m
-wrdata gamma_mux_on.txt v(probe_line) v(probe_src) i(vheld_red0) i(vheld_red1) i(vheld_red2) i(vheld_red3) i(vheld_red4) i(vheld_green0) i(vheld_green1) i(vheld_green2) i(vheld_green3) i(vheld_green4) i(vheld_blue0) i(vheld_blue1) i(vheld_blue2) i(vheld_blue3) i(vheld_blue4)
 
 .endc
 .end

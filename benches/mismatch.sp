@@ -1,5 +1,6 @@
 iseline-column, lowest, middle and highest levels under mismatch
 .include benches/channel.spice
+.include benches/sequencer_core.spice
 .param t0=20u frame=44.8u tr=2n
 .include benches/stimulus.spice
 
@@ -15,13 +16,14 @@ vcode1 code1_s 0 pwl(0 {vddl} {t0+frame-5u} {vddl} {t0+frame-5u+tr} 0)
 vcode2 code2_s 0 pwl(0 {vddl} {t0+frame-5u} {vddl} {t0+frame-5u+tr} 0)
 vcode3 code3_s 0 pwl(0 {vddl} {t0+2*frame-5u} {vddl} {t0+2*frame-5u+tr} 0)
 
-* the xspice bridges of the sequencer cut trtol to 1 for the whole circuit; 2 keeps every electrode
-* figure within 0.03 mV of the 10 ns, trtol 1 run at tt and takes a fifth fewer steps
+* ngspice's own trtol (7), chgtol 1e-13 and a 200 ns step keep every electrode within 0.06 mV of trtol 2
+* and a 40 ns step at slow, in two fifths of the steps. The deck measures no supply current, whose
+* averages need the default chgtol.
+.option chgtol=1e-13
 .control
 set num_threads=1
-set xtrtol=2
 save electrode vcom
-tran 10n 155u 0 40n
+tran 10n 153.5u 0 200n
 echo "frame electrode vcom" > mismatch.txt
 let k = 0
 while k < 3

@@ -1,5 +1,6 @@
 iseline-column, power-up in both supply orders with enable low, then one line and one transfer
 .include benches/channel.spice
+.include benches/sequencer_core.spice
 
 * two parts 140 us apart, part a with vdda and vddp first and part b with vddl first, then vddp ahead
 * of vdda. In each, at us from its start: ramps at 1 and 26 (vddp at 13 in part b), reset released at 50, a vsync at 51 whose transfer falls while
@@ -51,12 +52,10 @@ renable enable_s enable 1k
 cenable enable 0 50f
 
 * logic inputs
-* d_cosim drives the kit buffers' inputs at the fixed vddl parameter, but the buffers sit on the ramping
-* vddl rail, so every sequencer output follows that rail. The sequencer is held in reset until both
-* rails are up, so the model assumes that its flip-flops come up reset, and every logic input stays
-* low until then.
-aclock 0 pclk pixel_clock
-.model pixel_clock d_osc cntl_array=[-1 1] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n
+* the sequencer's logic drives its buffers' inputs at the fixed vddl parameter, but the buffers sit on the
+* ramping vddl rail, so every phase follows that rail. The sequencer is held in reset until both rails
+* are up, so the model assumes that its flip-flops come up reset, and every logic input stays low until
+* then.
 
 vrstn rst_n_s 0 pwl(0 0 {part_a+50u} 0 {part_a+50u+tr} {vddl} {part_a+127u} {vddl} {part_a+127u+tr} 0
 + {part_b+50u} 0 {part_b+50u+tr} {vddl})
@@ -115,11 +114,10 @@ cpush_sink xchan.xbias.q_sink vdda 2f
 xchan vref0 vref1 vref2 vref3 vref4 ibias enable pclk hsync vsync rst_n code0 code1 code2 code3
 + vbp0 vbp1 vbp2 vbp3 mode colour0 colour1 electrode pol set_red set_green set_blue vdda vddp vddl 0 channel
 
-* the xspice bridges of the sequencer cut trtol to 1 for the whole circuit; 2 keeps every electrode
-* figure within 0.03 mV of the 10 ns, trtol 1 run at tt and takes a fifth fewer steps
+* trtol 2, as in the codes bench; the 1 us peaks of the supply currents need its 40 ns step
+.option trtol=2
 .control
 set num_threads=1
-set xtrtol=2
 save vdda vddp vddl enable electrode vcom vdda#branch vddp#branch vddl#branch
 save xchan.pre xchan.rd xchan.rd_b xchan.fb_sen xchan.fb_sen_b xchan.xf xchan.xf_b xchan.wr xchan.wr_b
 tran 10n 266u 0 40n

@@ -1,5 +1,6 @@
 iseline-column, full-scale steps of the column loop
 .include benches/channel.spice
+.include benches/sequencer_core.spice
 .param t0=20u frame=44.8u tr=2n
 .include benches/stimulus.spice
 
@@ -16,13 +17,14 @@ vcode1 code1_s 0 0
 vcode2 code2_s 0 0
 vcode3 code3_s 0 0
 
-* the xspice bridges of the sequencer cut trtol to 1 for the whole circuit; 2 keeps the readback
-* within 0.005 mV of the trtol 1 run at tt. A 40 ns step moved it by 0.17 mV, so the 5 ns step stays.
+* the readback moves by tenths of a mV with the truncation error allowed: trtol 1 and a 10 ns step keep
+* it within 0.01 mV of a 5 ns step, where trtol 2 reads 0.08 mV lower. The deck ends after the last
+* program that it judges.
+.option trtol=1
 .control
 set num_threads=1
-set xtrtol=2
 save xchan.sense xchan.write xchan.rd
-tran 5n 155u
+tran 5n 128u 0 10n
 wrdata settle_wave.txt v(xchan.sense) v(xchan.write) v(xchan.rd)
 .endc
 .end

@@ -22,10 +22,6 @@ venable enable_s 0 pwl(0 0 0.5u 0 {0.5u+20n} {vdd})
 renable enable_s enable 1k
 cenable enable 0 50f
 
-* pixel clock, 16 MHz, a logic-level source into the sequencer
-aclock 0 pclk pixel_clock
-.model pixel_clock d_osc cntl_array=[-1 1] freq_array=[16e6 16e6] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n
-
 * logic inputs through 1 kohm
 vrstn rst_n_s 0 pwl(0 0 1u 0 {1u+tr} {vddl})
 vhsync hsync_s 0 pulse(0 {vddl} {t0} {tr} {tr} 1u {frame})

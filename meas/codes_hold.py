@@ -6,6 +6,7 @@ codes deck, the longest deck of the channel.
 
 from pathlib import Path
 
+from meas import replay
 from meas.spice_run import (compose, require, run_measure, run_ngspice, set_temperature,
                             signoff_env)
 
@@ -33,8 +34,7 @@ def main():
 
     # codes deck at the corner, measured by its own script
     codes_folder = folder / "codes"
-    deck = compose(CODES_DECK.read_text(), [header.resolve(), netlist.resolve()], CODES_DECK.parent, CELL_FOLDER)
-    run_ngspice(deck, codes_folder, "codes")
+    replay.run(CODES_DECK, codes_folder, [header.resolve(), netlist.resolve()])
     figures = run_measure("meas.codes", codes_folder)
     (codes_error,) = require(figures, ["error_max_mv"])
 

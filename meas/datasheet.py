@@ -376,7 +376,7 @@ def read_codes(folder):
 
 
 def read_printed(path):
-    """The 'name = number' lines of a post.log; any other line is an error."""
+    """The 'name = number' lines of a measurement's log; any other line is an error."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
@@ -393,7 +393,7 @@ def read_printed(path):
 def read_mismatch(folder, samples, corner=MISMATCH_CORNER):
     values = {name: [] for name in MISMATCH_NAMES}
     for number in range(1, samples + 1):
-        path = Path(folder) / "spec" / "mismatch" / f"{corner}_sample_{number}" / "post.log"
+        path = Path(folder) / "spec" / "mismatch" / f"{corner}_sample_{number}" / "mismatch.post.log"
         printed = read_printed(path)
         for name in MISMATCH_NAMES:
             if name not in printed:
@@ -899,7 +899,7 @@ PLOTS = (
     ("codes_error.png", "electrode error after transfer against code at slow, tt and fast", "codes",
      "spec/codes/CORNER/codes.txt"),
     ("mismatch.png", "histograms of the electrode error under mismatch at the lowest, middle and highest codes",
-     "mismatch", "spec/mismatch/slow_sample_N/post.log"),
+     "mismatch", "spec/mismatch/slow_sample_N/mismatch.post.log"),
     ("loop.png", "column loop gain and phase at the lowest, middle and highest codes, at tt", "loop",
      "spec/loop/tt/loop_gain_LEVEL"),
     ("settle.png", "sense line after the full-scale step up and down at slow, tt and fast", "settle",

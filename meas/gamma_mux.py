@@ -173,15 +173,18 @@ def switching_figures(folder):
     return {**overlap_figures(waves, levels), **settle_figures(waves, levels)}
 
 
-def switch_figures(folder):
-    figures = on_figures(read_columns(folder / "gamma_mux_on.txt", ON_COLUMNS))
-    figures.update(leak_figures(read_table(folder / "gamma_mux_leak.txt", LEAK_COLUMNS)))
+def leakage_figures(folder):
+    figures = leak_figures(read_table(folder / "gamma_mux_leak.txt", LEAK_COLUMNS))
     figures.update(interlock_figures(read_table(folder / "gamma_mux_interlock.txt", LEAK_COLUMNS)))
     return figures
 
 
-# the set changes deck, and the deck of the switches' dc cases
-DECKS = {"switching": switching_figures, "dc": switch_figures}
+def sweep_figures(folder):
+    return on_figures(read_columns(folder / "gamma_mux_on.txt", ON_COLUMNS))
+
+
+# the set changes deck, the deck of the switches' leakage cases and the on-resistance sweep
+DECKS = {"switching": switching_figures, "dc": leakage_figures, "on": sweep_figures}
 
 
 def main(argv=None):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from meas import replay
 from meas.amp import LEVELS, gain_db, read_complex
 from meas.codes import CODE_ORDER, frame_errors
 from meas.data import read_columns, read_table, report
@@ -252,7 +253,7 @@ def main():
 
     # the whole channel on transistors runs beside the block runs
     with ThreadPoolExecutor(max_workers=1) as pool:
-        channel = pool.submit(run_deck, BENCHES / "codes.sp", folder / "codes", includes)
+        channel = pool.submit(replay.run, BENCHES / "codes.sp", folder / "codes", includes)
 
         run_deck(BENCHES / "model_dac.sp", folder / "dac", includes)
         dac = read_table(folder / "dac" / "model_dac.txt", ["code", "vdac", "sense"])

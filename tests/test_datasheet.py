@@ -217,7 +217,7 @@ def test_codes_error_sign_and_missing_corner(tmp_path):
 def write_sample(folder, number, text):
     run = folder / "spec" / "mismatch" / f"slow_sample_{number}"
     run.mkdir(parents=True, exist_ok=True)
-    (run / "post.log").write_text(text)
+    (run / "mismatch.post.log").write_text(text)
 
 
 def test_mismatch_samples(tmp_path):

@@ -181,7 +181,7 @@ def test_missing_file_fails(tmp_path):
         read_table(tmp_path / "gamma_mux_leak.txt", gamma_mux.LEAK_COLUMNS)
 
 
-@pytest.mark.parametrize("deck", ["switching", "dc"])
+@pytest.mark.parametrize("deck", ["switching", "dc", "on"])
 def test_main_without_run_folder_fails(monkeypatch, tmp_path, deck):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(FileNotFoundError):

@@ -55,7 +55,8 @@ internal switching, which the array pays once. The enable-low current of the row
 off generator's leakage. A boost of the sink-bias generator at transfer reads as transfer switching
 and counts whole. None of these can be told apart at the pins.
 
-The sequencer runs in d_cosim and draws nothing in the deck, so its share comes from the flow.
+The sequencer's logic runs in d_cosim in the bench's logic pass and reaches the channel deck as a replay of
+its outputs, so it draws nothing in the deck, and its share comes from the flow.
 `make flow` runs flow/power.tcl on the routed sequencer with the typical library, the SDC's 16 MHz
 pclk, 0.1 transitions a clock on every other input and rst_n held high, and writes the total into
 flow/sequencer_power.txt, which the codes bench reads. The flow bench repeats the report and the
